@@ -1,0 +1,42 @@
+# Yarix
+
+SHELL := /bin/bash
+CONFIG := signoff/yarix.toml
+PYTHON ?= python3
+CORNER ?= tt
+
+LOGIC_SOURCES := logic/ctrl_cosim.v logic/ctrl.sv
+COSIM := build/logic/ctrl_cosim.so
+
+.PHONY: all logic test channel sim signoff clean
+
+all: logic
+
+# Build the controller for d_cosim
+logic: $(COSIM)
+
+$(COSIM): $(LOGIC_SOURCES)
+	@mkdir -p build/logic
+	@echo "vlnggen: building $@"
+	cd build/logic && rm -rf ctrl_cosim_obj_dir && \
+		ngspice vlnggen $(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	@test -f $@ || (cat build/logic/vlnggen.log; echo "vlnggen wrote no $@"; exit 1)
+
+# Run the measurement tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Run the whole channel at one corner and print its figures
+channel: logic
+	signoff sim $(CONFIG) channel --corner $(CORNER)
+
+# Run any bench at one corner: make sim BENCH=linearity CORNER=slow
+sim: logic
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Run the whole sign-off
+signoff: logic
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,65 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan, by hand calculation from the kit's model cards. Each
+finding below names the case that failed, how much it mattered, the fix that the
+plan now carries, and the bench or run that shows the fix holding. Where that run
+is not built yet, the table says which later part will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 24 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 5 V NMOS select device (k1 0.88) with its gate at VDDA passes no column
+       level above about 1.27 V at slow, 1.58 V at tt and 1.89 V at fast, while
+       the dark column sits at 1.75, 2.05 and 2.45 V. The first 0.3 to 0.5 V of
+       FD swing is lost and the 0.4 V calibration step barely reaches the ports.
+     - Blocks linear_range, inl, trim_mismatch and the read rows
+     - SEL is a native nfet_05v0_nvt of W 4 um, L 1 um, which drops about 30 mV
+       at 8 uA
+     - Linearity bench at every corner (fd_span_v, inl_pct). The channel bench
+       prints each port's calibration step (step_a_mid_mv, step_b_mid_mv).
+   * - R2
+     - A comparator that sees the absolute port outputs also sees each OTA's
+       offset and autozero injection. The swap flips that difference with the
+       signal, so the search nulls it as gain (about 0.6% sigma between ports).
+     - Blocks trim_mismatch
+     - Each comparator input couples through 8 Cu behind the swap and is reset to
+       VREF by CRST, which falls one clock after AZ, so the comparator sees only
+       the output steps
+     - Channel bench at every corner with five fixed-seed mismatch samples
+       (mismatch_after_pct). The logic bench case with port offsets of plus and
+       minus 5 mV is part of the logic bench, which is not built yet.
+   * - R3
+     - The two registers end at the match code minus and plus the comparator
+       offset and clip at 0 and 63. A 2 um x 1 um input pair (about 10 mV sigma)
+       with a 2% mismatch before trim leaves the mean 5 to 6 codes off.
+     - Blocks trim_mismatch on a 1.5 to 2 sigma sample
+     - Comparator input pair of 8 um x 4 um and latch devices of at least
+       2 um x 1 um. The controller raises CLIP when a register ends at 0 or 63.
+     - Channel bench (mismatch_after_pct, clip) and its fixed-seed mismatch run.
+       The logic bench cases with offsets of plus and minus 15 mV and mismatch of
+       plus and minus 2% come with the logic bench, not built yet.
+   * - R4
+     - Each comparison also carries the ports' read noise, about one code at the
+       comparator, which the trim budget had left out. Transient runs carry no
+       device noise, so no transistor run shows it.
+     - Degrades the trim margin
+     - The last decision of each register is a majority of three comparisons, and
+       the budget carries 0.15% for noise at 3 sigma
+     - The majority vote in the controller (logic/ctrl.sv). The logic bench with
+       the model's noise switched on comes with the model and the logic bench.
+   * - R5
+     - The noise budget gave the OTA 70 uV and the autozero release 115 uV at FD.
+       Recomputed at fast they are about 154 and 146 uV, hidden by a 200 uV SF line.
+     - Degrades the margin on read_noise_stretch
+     - Budget per port of 100 uV SF (gate area at least 1 um2), 50 uV column load,
+       145 uV autozero release and 155 uV OTA in hold
+     - Noise bench, which prints each contribution at every corner

@@ -1,0 +1,212 @@
+# Measurement tests
+
+import numpy as np
+import pytest
+
+from yarix import linearity, mismatch, noise, records, settling, tracking
+
+
+# Linearity
+
+def test_inl_of_a_straight_line_is_zero():
+    x = np.linspace(0, 0.8, 9)
+    assert linearity.inl_pct(x, 2.06 * x + 0.8) == pytest.approx(0, abs=1e-9)
+
+
+def test_fit_keeps_gain_and_sign():
+    x = np.linspace(0, 0.8, 9)
+    assert linearity.fit_line(x, -2 * x + 1) == pytest.approx((-2, 1))
+    assert linearity.fit_line(x, 4 * x + 1)[0] == pytest.approx(4)
+
+
+@pytest.mark.parametrize("bumps", [(0.004, -0.010), (-0.010, 0.004)])
+def test_inl_takes_the_larger_deviation_in_either_order(bumps):
+    x = np.linspace(0, 1, 11)
+    y = x.copy()
+    y[3] += bumps[0]
+    y[7] += bumps[1]
+    slope, offset = np.polyfit(x, y, 1)
+    worst = np.max(np.abs(y - slope * x - offset)) / np.ptp(y) * 100
+    assert linearity.inl_pct(x, y) == pytest.approx(worst)
+    assert 0.8 < linearity.inl_pct(x, y) < 1.1
+
+
+def test_inl_doubles_with_a_doubled_bow():
+    x = np.linspace(0, 1, 21)
+    single = linearity.inl_pct(x, x + 0.01 * x ** 2)
+    double = linearity.inl_pct(x, x + 0.02 * x ** 2)
+    assert double == pytest.approx(2 * single, rel=0.03)
+
+
+def test_inl_refuses_too_few_points_and_a_flat_output():
+    with pytest.raises(ValueError):
+        linearity.inl_pct([0, 1], [0, 1])
+    with pytest.raises(ValueError):
+        linearity.inl_pct([0, 0.5, 1], [1, 1, 1])
+
+
+# Settling
+
+def exponential_step(tau=70e-9, start=1e-6, step=1.0):
+    time = np.linspace(0, 4e-6, 40001)
+    signal = np.where(time < start, 0, step * (1 - np.exp(-(time - start) / tau)))
+    return time, signal
+
+
+def test_settling_of_a_first_order_step():
+    time, signal = exponential_step()
+    assert settling.settle_time(time, signal, 1e-6, final=1.0) == pytest.approx(70e-9 * np.log(1e3), rel=0.01)
+
+
+def test_settling_is_the_same_for_a_falling_step():
+    time, signal = exponential_step(step=-0.5)
+    assert settling.settle_time(time, signal, 1e-6, final=-0.5) == pytest.approx(70e-9 * np.log(1e3), rel=0.01)
+
+
+def test_settling_scales_with_the_time_constant():
+    time, signal = exponential_step(tau=140e-9)
+    assert settling.settle_time(time, signal, 1e-6, final=1.0) == pytest.approx(2 * 70e-9 * np.log(1e3), rel=0.01)
+
+
+def test_settling_counts_from_the_given_start():
+    time, signal = exponential_step()
+    early = settling.settle_time(time, signal, 0.5e-6, final=1.0)
+    assert early == pytest.approx(0.5e-6 + 70e-9 * np.log(1e3), rel=0.01)
+
+
+def test_settling_takes_the_last_excursion():
+    time, signal = exponential_step()
+    signal = signal + np.where((time > 2.0e-6) & (time < 2.1e-6), 0.01, 0)
+    assert settling.settle_time(time, signal, 1e-6, final=1.0) == pytest.approx(1.1e-6, abs=1e-9)
+
+
+def test_settling_refuses_a_record_that_never_settles():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        settling.settle_time(time, time * 1e6, 0.1e-6, final=2.0)
+
+
+# Gain mismatch
+
+def test_mismatch_sign_follows_the_larger_port():
+    assert mismatch.gain_mismatch_pct(0.7014, 0.7) == pytest.approx(0.2)
+    assert mismatch.gain_mismatch_pct(0.7, 0.7014) == pytest.approx(-0.19960, rel=1e-3)
+
+
+def test_mismatch_refuses_opposite_steps():
+    with pytest.raises(ValueError):
+        mismatch.gain_mismatch_pct(0.7, -0.7)
+    with pytest.raises(ValueError):
+        mismatch.gain_mismatch_pct(0.7, 0)
+
+
+# Tracking
+
+def test_tracking_of_an_exact_line_is_zero():
+    charge = np.array([-3, -1, 2, 4.0])
+    assert tracking.track_error_pct(charge, 0.2 * charge) == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("errors", [(0.01, -0.03), (-0.03, 0.01)])
+def test_tracking_takes_the_worst_read_in_either_order(errors):
+    charge = np.array([-4.0, -2, 2, 4])
+    output = 0.2 * charge
+    output[1] += errors[0]
+    output[2] += errors[1]
+    slope = np.dot(charge, output) / np.dot(charge, charge)
+    expected = np.max(np.abs(output - slope * charge)) / (slope * 4) * 100
+    assert tracking.track_error_pct(charge, output) == pytest.approx(expected)
+    assert 3 < expected < 4
+
+
+def test_tracking_of_a_swapped_sign_is_a_full_miss():
+    charge = np.array([-3, -1, 2, 4.0])
+    assert tracking.track_error_pct(charge, -0.2 * charge) == 100
+
+
+def test_tracking_full_scale_follows_the_gain():
+    charge = np.array([-4.0, -2, 2, 4])
+    output = 0.2 * charge + np.array([0, 0.02, 0, 0])
+    halved = tracking.track_error_pct(charge, 2 * output)
+    assert halved == pytest.approx(tracking.track_error_pct(charge, output))
+
+
+# Noise
+
+def test_white_noise_integrates_to_its_bandwidth():
+    frequency = np.linspace(1, 1e6 + 1, 100001)
+    assert noise.integrated_rms(frequency, np.full(frequency.size, 1e-7)) == pytest.approx(1e-4, rel=1e-4)
+
+
+def test_cds_doubles_white_noise_power():
+    frequency = np.linspace(1, 1e8, 2000001)
+    density = np.full(frequency.size, 1e-8)
+    plain = noise.integrated_rms(frequency, density)
+    sampled = noise.integrated_rms(frequency, density, interval=2.4e-6)
+    assert sampled == pytest.approx(np.sqrt(2) * plain, rel=0.01)
+
+
+def test_cds_removes_slow_noise():
+    frequency = np.logspace(0, 3, 3001)
+    density = np.full(frequency.size, 1e-6)
+    sampled = noise.integrated_rms(frequency, density, interval=2.4e-6)
+    assert sampled < 0.02 * noise.integrated_rms(frequency, density)
+
+
+def test_ktc_of_one_picofarad():
+    assert noise.sampled_ktc(1e-12, 27) == pytest.approx(64.4e-6, rel=0.01)
+    assert noise.sampled_ktc(4e-12, 27) == pytest.approx(32.2e-6, rel=0.01)
+
+
+def test_noise_refuses_a_garbled_spectrum():
+    with pytest.raises(ValueError):
+        noise.integrated_rms([1, 3, 2], [1e-8, 1e-8, 1e-8])
+    with pytest.raises(ValueError):
+        noise.integrated_rms([1, 2, 3], [1e-8, np.nan, 1e-8])
+
+
+# Records
+
+def write(tmp_path, text):
+    path = tmp_path / "record.dat"
+    path.write_text(text)
+    return path
+
+
+def test_record_reads_named_vectors(tmp_path):
+    path = write(tmp_path, " time v(a) v(b)\n 0 1 2\n 1e-9 1.5 2.5\n 2e-9 2 3\n")
+    record = records.read_wrdata(path, needed=["v(a)", "v(b)"])
+    assert record["v(b)"][2] == 3
+    assert records.value_at(record["time"], record["v(a)"], 0.5e-9) == pytest.approx(1.25)
+
+
+def test_record_refuses_a_missing_file_and_a_missing_vector(tmp_path):
+    with pytest.raises(records.RecordError):
+        records.read_wrdata(tmp_path / "absent.dat")
+    path = write(tmp_path, " time v(a)\n 0 1\n 1e-9 1.5\n 2e-9 2\n")
+    with pytest.raises(records.RecordError, match="v\\(b\\)"):
+        records.read_wrdata(path, needed=["v(b)"])
+
+
+@pytest.mark.parametrize("text", [
+    " time v(a)\n 0 1\n 1e-9\n 2e-9 2\n",
+    " time v(a)\n 0 1\n 1e-9 x\n 2e-9 2\n",
+    " time v(a)\n 0 1\n 2e-9 1.5\n 1e-9 2\n",
+    " time v(a)\n 0 1\n 1e-9 nan\n 2e-9 2\n",
+    " time v(a)\n",
+])
+def test_record_refuses_garbled_text(tmp_path, text):
+    with pytest.raises(records.RecordError):
+        records.read_wrdata(write(tmp_path, text))
+
+
+def test_edges_are_found_in_order_and_direction():
+    time = np.arange(10) * 1.0
+    signal = np.array([0, 0, 1.8, 1.8, 0, 0, 1.8, 0, 0, 0])
+    assert records.rising_edges(time, signal, 0.9) == pytest.approx([1.5, 5.5])
+    assert records.falling_edges(time, signal, 0.9) == pytest.approx([3.5, 6.5])
+
+
+def test_value_outside_the_record_is_refused():
+    with pytest.raises(records.RecordError):
+        records.value_at(np.array([0, 1.0]), np.array([0, 1.0]), 2.0)

@@ -1,0 +1,60 @@
+# Design failures
+
+Each entry gives what failed in a first-cut run at the typical corner or in a
+block's own check, why it failed, and how it was fixed.
+
+## Pixel
+
+**Reset feedthrough of 0.33 V at FD.** With RST at W 1 um and a 2 um2 SF gate, FD was only
+3.1 fF. RST was narrowed to W 0.42 um and the SF grown to W 6 um, L 3 um (FD about 8 fF),
+which brought the feedthrough to 57 mV.
+
+**7% lag after a full-scale read.** The TX source junction and overlap on the floating empty
+photodiode node let the falling gate push charge into the well, and the next read moved it out.
+TX went to W 0.42 um, and its source junction is left to the photodiode model because the
+photodiode is that diffusion. Lag fell to 0.8%.
+
+**A dark read came out at full scale.** With RST off at the operating point, FD floated low and
+pulled the photodiode below its pinning level, so it held 5.7 fC. Benches now start with RST high.
+
+**FD drooped 1.4 mV/us and the photodiode filled at the operating point.** The default gmin of
+1 pS sits across every junction on FD and on the photodiode node. Benches set gmin to 1e-15.
+
+**FD steps were irregular by up to 20% for equal charge steps.** The default chgtol of 1e-14 C
+is coarse for charges of a few fC. Benches set chgtol 1e-19, abstol 1e-15 and reltol 1e-4.
+
+## VPIXEL select
+
+**Only 0.6 ns of non-overlap.** Symmetric delay inverters tripped early on the slow edge of the
+switch gate. Skewed, starved inverters (L 4 um) now trip late and give 2.7 to 3.8 ns.
+
+## OTA and CDS amplifier
+
+**Gain fell to 47 dB cold.** Impact-ionisation current from the PMOS output cascode into its
+VDDA well lowered the output resistance to about 2.5 MOhm. Each PMOS cascode, and the vbpc
+replica in bias_gen, now has its well on its own source, which restored at least 73 dB.
+
+**GBW at slow was 7.3 MHz with the real 1.9 pF hold load.** The tail went from 10 to 12 uA and
+the folding sinks from 10 to 11 uA, giving 8.55 MHz.
+
+**The stability bench's first OTA gain and GBW were wrong.** With a high-impedance OTA output,
+the voltage-injection ratio is not the OTA gain. The bench now takes the OTA gain as the loop
+gain over the feedback factor.
+
+**1 TOhm DC resistors in the loop replicas were swamped by gmin.** They are now 10 GOhm, which
+puts the DC corner near 40 Hz.
+
+## Comparator and level shifter
+
+**Comparator decisions were wrong at reltol 1e-3.** The solver tolerance was about 1.4 mV on a
+1.4 V input. Decks in which the comparator resolves a fraction of a millivolt set reltol 1e-4
+or tighter.
+
+**Kickback through weak input switches made an offset that the swap cannot cancel.** Near
+1.45 V at slow, 5 V NMOS and PMOS gates of W 1 and 2 um were nearly off, and the common-mode
+kickback read the port difference as offset (0.14 mV per mV, same sign in both swap states).
+The switches are now native NMOS of W 4 um, L 0.9 um beside PMOS of W 4 um, L 0.5 um, which
+leaves 0.010 mV per mV at slow.
+
+**Latch devices at 2 um x 1 um left little offset margin.** The offset was 2.34 mV rms over 12
+samples at tt. Latch devices of 4 um x 2 um give 2.0 mV rms over 20 samples.
