@@ -16,7 +16,9 @@ Xpda pda 0 photodiode
 Xpdb pdb 0 photodiode
 Vlighta pda lighta 0
 Vlightb pdb lightb 0
-* Charge pairs in full-scale units, both orders; pulses end before each read's TX
+* Charge pairs in full-scale units, in both orders
+* The controller starts its first read 77.1 us after reset, so each pulse lies
+* inside a read's RST phase and ends before its TX.
 .param t0 = 78.16u tr = 5u
 .param qa0 = 0.95 qb0 = 0.05 qa1 = 0.05 qb1 = 0.95 qa2 = 0.70 qb2 = 0.40
 .param qa3 = 0.40 qb3 = 0.70 qa4 = 0.55 qb4 = 0.00 qa5 = 0.00 qb5 = 0.55
@@ -77,8 +79,9 @@ Rtrima0 btrima0 trima0 1k
 
 * Keep gmin far under the photodiode's leak, or the operating point fills the well.
 * Tighten chgtol, because each read moves only a few fC, and reltol, because
-* the comparator resolves a fraction of a millivolt.
-.option gmin=1e-15 chgtol=1e-19 abstol=1e-15 reltol=1e-4
+* the comparator resolves a fraction of a millivolt. Charge and current tolerances
+* 100 times tighter moved track_err_pct by 0.01 points and took 40% longer.
+.option gmin=1e-15 chgtol=1e-17 abstol=1e-13 reltol=1e-4
 .control
 set num_threads=1
 set wr_vecnames

@@ -1,0 +1,73 @@
+# Yarix
+
+Yarix is a dual-port pixel read-out channel for a scientific line-scan imager on SKY130. It
+reads two 4T pixels at once, each on its own single-ended port, and delivers the difference of
+the two port outputs. Ripple and noise from the pixel supply (VPIXEL) and from the shared bias
+reach both ports alike, so they cancel in the difference as far as the port gains match. At
+start-up the controller steps VPIXEL by 0.4 V, compares the two port outputs on a StrongARM
+comparator and trims the gain of port A against port B with a 6-bit capacitor bank.
+
+Every analog block is a hand-written SPICE subcircuit in 5 V devices on VDDA (3.0 to 3.6 V).
+The controller is synthesisable SystemVerilog on VDDL (1.62 to 1.98 V) and runs inside ngspice
+through d_cosim with Verilator.
+
+```
+ VPIX_HI VPIX_LO                                  VREF      IREF
+    |      |                                        |         |
+  [vpix_sel] <- VPSEL                               |     [bias_gen] -> vbn vbnc vbp vbpc
+    |  vpix (shared rail)                           |
+    +--[pixel4t A]--cola--[col_load]   [cds_core: cds_amp A + cds_amp B]
+    |                      \----------> cola          OUTA ----+------> next stage (1 pF)
+    +--[pixel4t B]--colb--[col_load]    colb          OUTB ----|-+----> next stage (1 pF)
+                           \---------->       TRIMA[5:0]       | |
+                                                 SWAP, CRST -> [cmp_input] swap, 8 Cu, reset to VREF
+                                                                  |
+                                                     CMPCLK -> [cmp_sa] -> CMP (VDDL) -> controller
+ controller (logic/ctrl.sv) -> RST TX SEL AZ CRST VPSEL SWAP CMPCLK TRIMA -> [ls_up] x14 -> VDDA gates
+```
+
+## Trim without comparator offset
+
+The comparator sees each port output through an 8 Cu coupling capacitor that is reset to VREF
+after autozero, so it compares only the two output steps and never the ports' own offsets. Two
+successive-approximation registers run in step. One decides with the comparator inputs
+straight and the other with them swapped, each at its own trial code. The straight register
+settles where the step difference equals minus the comparator offset and the swapped one where
+it equals plus the offset, so the rounded mean of the two codes, which the controller loads into
+the bank, is the match with the offset removed. The last decision of each register is a
+majority of three comparisons, and CLIP is raised when either register ends at code 0 or 63.
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+You need the tools of this machine's image (ngspice 45 with d_cosim, Verilator, Icarus Verilog,
+the sky130A PDK under `$PDK_ROOT`) and the sign-off command `signoff`, which is installed
+separately and which this project does not contain. Only a `signoff run` that ends in
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending
+list in `signoff/pending`.
+
+On a fresh machine, run the whole channel at the typical corner and print its figures with
+
+    python3 -m pip install scipy pytest matplotlib && make channel
+
+and pass the measurement tests with
+
+    python3 -m pip install scipy pytest matplotlib && make test
+
+`make sim BENCH=linearity CORNER=slow` runs any one bench at one corner, and `make signoff`
+runs the whole sign-off, as CI does in `.ci/run`.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| cells/ | one subcircuit a block, and channel.spice, the whole IP |
+| benches/ | ngspice decks, one a bench, and the bench-only photodiode model |
+| logic/ | the controller and its d_cosim wrapper |
+| yarix/ | measurements in Python, and each bench's post-processing |
+| tests/ | tests of the measurements |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design review table and the design failures |
