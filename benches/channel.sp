@@ -77,6 +77,14 @@ Rtrima2 btrima2 trima2 1k
 Rtrima1 btrima1 trima1 1k
 Rtrima0 btrima0 trima0 1k
 
+* Start the nodes that only the controller's reset defines
+* The controller's outputs are low until its first clock, so AZ, CRST and RST
+* are open at the operating point and these nodes have no DC path.
+.ic v(xchan.xcore.xampa.sum)=0.8 v(xchan.xcore.xampb.sum)=0.8
+.ic v(xchan.xcore.xampa.bridge)=0.8 v(xchan.xcore.xampb.bridge)=0.8
+.ic v(xchan.cmpp)=0.8 v(xchan.cmpn)=0.8
+.ic v(xchan.xpixa.fd)={vdd - 0.7} v(xchan.xpixb.fd)={vdd - 0.7}
+
 * Keep gmin far under the photodiode's leak, or the operating point fills the well.
 * Tighten chgtol, because each read moves only a few fC, and reltol, because
 * the comparator resolves a fraction of a millivolt. Charge and current tolerances
