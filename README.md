@@ -39,7 +39,35 @@ majority of three comparisons, and CLIP is raised when either register ends at c
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the `signoff run` in `.ci/run` on commit feb1ca1, whose cells and
+decks are the ones here. All of them come from the schematic netlists, with junction areas and
+estimated wire loads, because no layout is extracted yet. Rows whose parts are not built yet are listed in `signoff/pending`.
+
+| row | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| linear_range, FD swing covered (V) | at least 0.8 | 0.876 | 0.844 | 0.907 | schematic, linearity |
+| inl, worse port (% FS) | at most 2 | 0.056 | 0.080 | 0.033 | schematic, linearity |
+| read_noise, differential at FD (uV rms) | at most 700 (450 stretch) | 302 | 268 | 349 | schematic, noise (.noise estimate) |
+| settling to 0.1%, slower port (us) | at most 2 | 0.93 | 0.90 | 1.00 | schematic, settling |
+| stability, phase margin (deg) | at least 60 | 85.2 | 87.8 | 83.6 | schematic, stability |
+| trim_mismatch, worst of 5 mismatch samples (%) | at most 0.5 | 0.041 | 0.072 | 0.043 | schematic, channel |
+| read_typical and read_corners, track_err_pct (% FS) | at most 3 | 1.05 | 1.59 | 0.68 | schematic, channel |
+| power of the pair (uW) | at most 400 | 236 | | | schematic, channel |
+| dynamic_range, model_agreement, ripple_rejection | | | | | model not built |
+| logic_bench, logic_bench_cases, logic_reset | | | | | logic bench not built |
+| flow_routed, flow_slack_slow, flow_slack_fast | | | | | flow not built |
+
+The channel bench trims the port mismatch that the fixed-seed mismatch samples draw. Before
+trim it ranged from 0.017% to 0.075% over the 15 samples, and the search ended at codes 31 to
+33 with CLIP low in every run. At the nominal corners the ports are identical, so the search
+ends at mid code 32.
+
+The noise estimate at tt splits as follows (differential at FD, uV rms): SF 69, column loads
+79, OTAs in hold through the CDS transfer 213, other devices 33, and the autozero release of
+each port 130 (kT/C of the summing node 65 and the OTA's sampled noise 112). The noise bench
+leaves out the reset transistors and autozero switches, which are open in a real hold, and any
+device whose kit model gives a negative or undefined density, and it names each one in its
+log.
 
 ## Running it
 
