@@ -7,66 +7,43 @@
 * at 3.0 V cold. The comparator kickback then sees a switch resistance
 * that depends on the port level, which turns a port level difference
 * into an offset that the swap does not cancel.
-* native, conducts over the whole port swing
+* native NMOS conducts over the whole port swing, PMOS as wide
 XMstraightan sidep swapb outa vss sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=2 as=2 pd=9 ps=9
-* as wide as the native side
 XMstraightap sidep swap outa vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-* native, conducts over the whole port swing
 XMstraightbn siden swapb outb vss sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=2 as=2 pd=9 ps=9
-* as wide as the native side
 XMstraightbp siden swap outb vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 
 * Cross the ports while swap is high
-* native, conducts over the whole port swing
+* same switches as the straight pair
 XMcrossan siden swap outa vss sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=2 as=2 pd=9 ps=9
-* as wide as the native side
 XMcrossap siden swapb outa vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-* native, conducts over the whole port swing
 XMcrossbn sidep swap outb vss sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=2 as=2 pd=9 ps=9
-* as wide as the native side
 XMcrossbp sidep swapb outb vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 
 * Couple each side through 8 Cu
-* Every unit is its own instance so that it draws its own mismatch. The
-* top plate (c0) faces the comparator to keep the bottom-plate parasitic
-* on the driven side.
-* unit Cu, same as the core array
+* Unit Cu as in the core array, each its own instance so that it draws its own
+* mismatch. The top plate (c0) faces the comparator, which keeps the
+* bottom-plate parasitic on the driven side.
 XCcouplep1 inp sidep sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* unit Cu, same as the core array
 XCcouplep2 inp sidep sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* unit Cu, same as the core array
 XCcouplep3 inp sidep sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* unit Cu, same as the core array
 XCcouplep4 inp sidep sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* unit Cu, same as the core array
 XCcouplep5 inp sidep sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* unit Cu, same as the core array
 XCcouplep6 inp sidep sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* unit Cu, same as the core array
 XCcouplep7 inp sidep sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* unit Cu, same as the core array
 XCcouplep8 inp sidep sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* unit Cu, same as the core array
 XCcouplen1 inn siden sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* unit Cu, same as the core array
 XCcouplen2 inn siden sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* unit Cu, same as the core array
 XCcouplen3 inn siden sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* unit Cu, same as the core array
 XCcouplen4 inn siden sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* unit Cu, same as the core array
 XCcouplen5 inn siden sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* unit Cu, same as the core array
 XCcouplen6 inn siden sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* unit Cu, same as the core array
 XCcouplen7 inn siden sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* unit Cu, same as the core array
 XCcouplen8 inn siden sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Hold the comparator inputs at vref
 * minimum width and 1 um long, for low injection and leakage
 XMresetp inp crst vref vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-* minimum width and 1 um long, for low injection and leakage
 XMresetn inn crst vref vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * Wire load estimate
