@@ -151,18 +151,4 @@ XMref0p bit0 t0 vref vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 p
 * Dummy unit
 * one unit, makes the bank 64 Cu
 XCdummy bridge vref sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-
-* Wire and bottom-plate loads
-* The MIM model has no bottom-plate parasitic. These estimates stand in for
-* it and for the routing until the core is extracted.
-Cwire_sum sum vss 30f
-Cwire_bridge bridge vss 20f
-Cwire_out out vss 30f
-Cwire_col col vss 30f
-Cwire_bit5 bit5 vss 40f
-Cwire_bit4 bit4 vss 20f
-Cwire_bit3 bit3 vss 10f
-Cwire_bit2 bit2 vss 6f
-Cwire_bit1 bit1 vss 4f
-Cwire_bit0 bit0 vss 3f
 .ends

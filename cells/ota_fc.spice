@@ -36,9 +36,4 @@ XMtopr topr mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=15 l=3 ad=7.5 as=7.5
 XMpcasl mirror vbpc topl topl sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 * 0.25 uA/um, below the vbpc replica for headroom
 XMpcasr out vbpc topr topr sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
-
-* Fold and mirror wire load
-Cwire_foldl foldl vss 10f
-Cwire_foldr foldr vss 10f
-Cwire_mirror mirror vss 10f
 .ends
