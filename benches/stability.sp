@@ -1,6 +1,8 @@
 Loop stability of the CDS amplifier, autozero and hold, both ports
 
 * Amplifier loop opened at the OTA output
+.include cells/ota_fc.spice
+.include cells/cds_net.spice
 * The loop-gain probe sits between ota_fc and cds_net, the two cells of cds_amp.
 .subckt cds_loop col out drive sum vref az azb t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b
 + vbn vbnc vbp vbpc vdda vss

@@ -1,5 +1,9 @@
 * CDS core, ports A and B
 
+.include ota_fc.spice
+.include cds_net.spice
+.include cds_amp.spice
+
 .subckt cds_core cola colb outa outb vref az azb
 + ta5 ta5b ta4 ta4b ta3 ta3b ta2 ta2b ta1 ta1b ta0 ta0b
 + tb5 tb5b tb4 tb4b tb3 tb3b tb2 tb2b tb1 tb1b tb0 tb0b
