@@ -170,9 +170,10 @@ proc ota_fc_draw {} {
     # Input pair
     # Units of two fingers around one drain run ABBAABBA (A is inp), with a
     # dummy finger at each end whose gate, source and drain sit on the tail.
-    # The pair's n-well and guard ring are on the tail.
-    set ytail [expr {$y2 + 2.5}]
-    set yfoldl $y2
+    # The pair's n-well and guard ring are on the tail. The fold tracks sit
+    # symmetrically between the tail track and the two gate rows.
+    set ytail $y2
+    set yfoldl [expr {$y2 + 2.5}]
     set yfoldr [expr {$y2 - 2.5}]
     apply $tie pair
     foreach j {0 18} finger {0 17} {
