@@ -8,6 +8,7 @@ proc ota_fc_draw {} {
     set saved_snap [snap]
     units microns
     snap internal
+    set saved_box [box values]
 
     # Start from an empty cell
     # A stale ota_fc.mag in the working folder would otherwise be read back in.
@@ -356,9 +357,12 @@ proc ota_fc_draw {} {
     select clear
 
     # Restore the caller's settings
-    snap $saved_snap
-    units $saved_units
     if {$caller ne "" && $caller ne "(UNNAMED)" && $caller ne "ota_fc"} {
         load $caller
     }
+    if {[llength $saved_box] == 4} {
+        box values {*}[lmap value $saved_box {format %.3fum $value}]
+    }
+    snap $saved_snap
+    units $saved_units
 }
