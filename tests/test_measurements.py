@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from yarix import linearity, mismatch, noise, records, settling, tracking
+from yarix import bench_core, linearity, mismatch, netlist, noise, records, settling, tracking
 
 
 # Linearity
@@ -210,3 +210,89 @@ def test_edges_are_found_in_order_and_direction():
 def test_value_outside_the_record_is_refused():
     with pytest.raises(records.RecordError):
         records.value_at(np.array([0, 1.0]), np.array([0, 1.0]), 2.0)
+
+
+# Netlist roles of the core's devices
+
+SCHEMATIC_CORE = """
+.subckt ota_fc inp inn out vbn vdda vss
+XMinp fold inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1
+XMout out vbn fold vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1
+.ends
+.subckt cds_amp col out vref az azb vbn vdda vss
+Xota vref sum out vbn vdda vss ota_fc
+XMazn out az sum vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+XMazp out azb sum vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+XCs1 sum col sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.ends
+.subckt cds_core cola colb outa outb vref az azb vbn vdda vss
+Xampa cola outa vref az azb vbn vdda vss cds_amp
+Xampb colb outb vref az azb vbn vdda vss cds_amp
+.ends
+"""
+
+EXTRACTED_CORE = """
+* cds_core, extracted
+.subckt cds_core cola colb outa outb vref az azb vbn vdda vss
+X0 xampa_xota_fold vref xampa_xota_tail xampa_xota_tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1
+X1 outb vbn xampb_xota_fold vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1
+X2 xampa_sum az outa vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+X3 outb azb xampb_sum vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
+X4 xampb_xota_fold vref xampb_xota_tail xampb_xota_tail sky130_fd_pr__pfet_g5v0d10v5
++ w=10 l=1
+X5 outa vbn xampa_xota_fold vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1
+X6 xampa_sum cola sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+C0 outa vss 1f
+.ends
+"""
+
+
+def test_roles_of_the_schematic_core():
+    roles = netlist.core_roles(netlist.flatten(netlist.subcircuits(SCHEMATIC_CORE), "cds_core"))
+    assert roles == {
+        "xampa.xota.xminp": "ota_a", "xampa.xota.xmout": "ota_a", "xampa.xmazn": "az_a", "xampa.xmazp": "az_a",
+        "xampb.xota.xminp": "ota_b", "xampb.xota.xmout": "ota_b", "xampb.xmazn": "az_b", "xampb.xmazp": "az_b",
+    }
+
+
+def test_roles_of_the_extracted_core_keep_the_ports_apart():
+    roles = netlist.core_roles(netlist.flatten(netlist.subcircuits(EXTRACTED_CORE), "cds_core"))
+    assert roles == {"x0": "ota_a", "x5": "ota_a", "x2": "az_a", "x1": "ota_b", "x4": "ota_b", "x3": "az_b"}
+
+
+def test_roles_refuse_a_core_without_a_port():
+    one_port = EXTRACTED_CORE.replace("xampb", "xampa").replace("outb", "outa")
+    with pytest.raises(netlist.NetlistError):
+        netlist.core_roles(netlist.flatten(netlist.subcircuits(one_port), "cds_core"))
+
+
+@pytest.mark.parametrize("text", ["", ".subckt cds_core a b\nX0 a b x\n", ".ends\n",
+                                  ".subckt cds_core a\nX0 a b sub\n.ends\n.subckt sub a\n.ends\n"])
+def test_flatten_refuses_a_missing_or_garbled_netlist(text):
+    with pytest.raises(netlist.NetlistError):
+        netlist.flatten(netlist.subcircuits(text), "cds_core")
+
+
+# Core settling bench
+
+def core_record(tau_a=70e-9, tau_b=140e-9, steps=1):
+    time = np.linspace(0, 6e-6, 60001)
+    drive = np.where(time < 2.5e-6, 2.05, 1.35)
+    if steps == 2:
+        drive = np.where(time > 4e-6, 2.05, drive) - np.where(time > 4.5e-6, 1.0, 0)
+    after = np.clip(time - 2.5e-6, 0, None)
+    return {"time": time, "v(coldrv)": drive,
+            "v(outa)": 0.8 + 1.4 * (1 - np.exp(-after / tau_a)),
+            "v(outb)": 0.8 + 1.4 * (1 - np.exp(-after / tau_b))}
+
+
+@pytest.mark.parametrize("taus", [(70e-9, 140e-9), (140e-9, 70e-9)])
+def test_core_settling_takes_the_slower_port(taus):
+    result = bench_core.figures(core_record(*taus))
+    assert result["t_settle_us"] == pytest.approx(140e-9 * np.log(1e3) * 1e6, rel=0.01)
+    assert result["step_a_v"] == pytest.approx(1.4, rel=1e-3)
+
+
+def test_core_settling_refuses_a_second_step():
+    with pytest.raises(records.RecordError):
+        bench_core.figures(core_record(steps=2))

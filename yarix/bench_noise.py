@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import noise, records
+from . import netlist, noise, records
 
 # Autozero release to the signal sample in the read sequence
 CDS_INTERVAL = 2.7e-6
@@ -20,12 +20,27 @@ MOS_PARTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps"
 GROUPS = [
     ("sf", r"\.xpix[ab]\.xmsf\."),
     ("col_load", r"\.xload[ab]\."),
-    ("ota_hold", r"\.xcore\.xamp[ab]\.xota\."),
     ("bias", r"\.xbias\."),
 ]
 
 # Devices that only give the hold phase its operating point
-HELD_OPEN = r"\.xpix[ab]\.xmrst\.|\.xcore\.xamp[ab]\.xmaz[np]\."
+# The autozero switches of the core join them, found by their nets.
+HELD_OPEN = r"\.xpix[ab]\.xmrst\."
+
+
+def core_device(name):
+    """Path of a noise source inside the core instance, or None."""
+    match = re.search(r"\.xcore\.(.+)\.m[^.]+$", name)
+    return match.group(1) if match else None
+
+
+def core_roles(folder):
+    """Role of each core device, from the netlist that the run simulated."""
+    path = folder / "cells.spice"
+    if not path.is_file():
+        raise records.RecordError(f"{path}: no such netlist")
+    circuits = netlist.subcircuits(path.read_text(errors="replace"))
+    return netlist.core_roles(netlist.flatten(circuits, "cds_core"))
 
 
 def device_columns(record):
@@ -48,29 +63,33 @@ def split_broken(columns):
     return {name: density for name, density in columns.items() if name not in broken}, broken
 
 
-def hold_contributions(record):
+def hold_contributions(record, roles):
     frequency = record["frequency"]
     columns, broken = split_broken(device_columns(record))
     sums = {group: 0.0 for group, _ in GROUPS}
+    sums["ota_hold"] = 0.0
     sums["other"] = 0.0
     held_open = []
     for name, density in columns.items():
-        if re.search(HELD_OPEN, name):
+        role = roles.get(core_device(name), "")
+        if re.search(HELD_OPEN, name) or role.startswith("az_"):
             held_open.append(name)
             continue
-        group = next((group for group, pattern in GROUPS if re.search(pattern, name)), "other")
+        if role.startswith("ota_"):
+            group = "ota_hold"
+        else:
+            group = next((group for group, pattern in GROUPS if re.search(pattern, name)), "other")
         sums[group] += noise.integrated_rms(frequency, density, interval=CDS_INTERVAL) ** 2
     if not held_open:
         raise records.RecordError("the noise record has none of the devices held open in a read")
     return sums, broken, held_open
 
 
-def ota_sampled(record, port):
+def ota_sampled(record, port, roles):
     """OTA noise at the summing node in autozero, all of it sampled at release."""
     frequency = record["frequency"]
     columns, broken = split_broken(device_columns(record))
-    pattern = rf"\.xcore\.xamp{port}\.xota\."
-    ota = [density for name, density in columns.items() if re.search(pattern, name)]
+    ota = [density for name, density in columns.items() if roles.get(core_device(name)) == f"ota_{port}"]
     if not ota:
         raise records.RecordError(f"the autozero record of port {port} has no OTA device")
     return float(np.sqrt(sum(noise.integrated_rms(frequency, density) ** 2 for density in ota))), broken
@@ -89,8 +108,9 @@ def figures(folder, temperature):
     follower = {port: logged(log, f"sf_gain_{port}") for port in "ab"}
     unit = logged(log, "cu_ff") * 1e-15
 
+    roles = core_roles(folder)
     hold = records.read_wrdata(folder / "noise_hold.dat", needed=["frequency"], finite=False)
-    sums, broken, held_open = hold_contributions(hold)
+    sums, broken, held_open = hold_contributions(hold, roles)
     gain_diff = (gain["a"] + gain["b"]) / 2
     result = {f"{group}_uv": np.sqrt(power) / gain_diff * 1e6 for group, power in sums.items()}
     hold_total = np.sqrt(sum(sums.values())) / gain_diff
@@ -99,7 +119,7 @@ def figures(folder, temperature):
     ktc = noise.sampled_ktc(SUMMING_UNITS * unit, temperature)
     release = []
     for port in "ab":
-        ota, broken_az = ota_sampled(records.read_wrdata(folder / f"noise_az_{port}.dat", needed=["frequency"], finite=False), port)
+        ota, broken_az = ota_sampled(records.read_wrdata(folder / f"noise_az_{port}.dat", needed=["frequency"], finite=False), port, roles)
         broken += broken_az
         sampled = noise.quadrature(ktc, ota) / follower[port]
         result[f"az_ota_{port}_uv"] = ota / follower[port] * 1e6
