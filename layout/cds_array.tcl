@@ -1,0 +1,562 @@
+# CDS capacitor array and switches
+
+# Placement of the unit capacitors, top row first, as seen from above.
+# Each code is a capacitor letter and the port of its top plate. A second
+# port letter, where given, sets the port of the bottom plate (Fba is a Cf
+# unit of port A on the summing node of port B).
+# Ports interleave by half-rows (A on the left of even rows and on the right
+# of odd rows), and the right half mirrors the left with the ports swapped,
+# so a linear gradient in either direction moves both gains alike and both
+# ports see the same wiring.
+# Every group of two or more units is point-symmetric about the centre, so
+# its centroid sits there. The single units (Cb, bit 0 and the bank dummy)
+# take the four cells around the centre and their neighbours, mirrored
+# between the ports.
+# The outer ring and the two spare cells are dummy units (D) with both
+# plates on vss, which LVS drops.
+set placement {
+    D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D
+    D  5a 4a 5a 4a 5a 5a Sa Fa Sa Sb Fb Sb 5b 5b 4b 5b 4b 5b D
+    D  5b 4b 5b 4b 5b 5b Sb Fb Sb Sa Fa Sa 5a 5a 4a 5a 4a 5a D
+    D  4a 5a 3a 5a 2a 3a Sa Fa Sa Sb Fb Sb 3b 2b 5b 3b 5b 4b D
+    D  4b 5b 3b 5b 2b 3b Sb Fb Sb Sa Fa Sa 3a 2a 5a 3a 5a 4a D
+    D  5a 4a 5a 4a 5a 5a 1a Ma Ca Cb Mb 1b 5b 5b 4b 5b 4b 5b D
+    D  5b 4b 5b 4b 5b 5b 1b D  0b 0a D  1a 5a 5a 4a 5a 4a 5a D
+    D  4a 5a 3a 5a 2a 3a Sa Fa Sa Sb Fb Sb 3b 2b 5b 3b 5b 4b D
+    D  4b 5b 3b 5b 2b 3b Sb Fb Sb Sa Fa Sa 3a 2a 5a 3a 5a 4a D
+    D  5a 4a 5a 4a 5a 5a Sa Fa Sa Sb Fb Sb 5b 5b 4b 5b 4b 5b D
+    D  5b 4b 5b 4b 5b 5b Sb Fb Sb Sa Fa Sa 5a 5a 4a 5a 4a 5a D
+    D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D
+}
+
+# Plate nets of each capacitor letter, top plate first
+set plates {
+    S {sum% col%}
+    F {sum% out%}
+    C {sum% bridge%}
+    5 {bridge% bit5%}
+    4 {bridge% bit4%}
+    3 {bridge% bit3%}
+    2 {bridge% bit2%}
+    1 {bridge% bit1%}
+    0 {bridge% bit0%}
+    M {bridge% vref}
+    D {vss vss}
+}
+
+# Switches of one port, from the centre outwards: width, the two switched
+# nets, and the gates of the NMOS and the PMOS
+set switches {
+    4 sum%   out%   az   azb
+    1 vref   bridge% az  azb
+    2 col%   bit5%  t%5  t%5b
+    2 vref   bit5%  t%5b t%5
+    2 col%   bit4%  t%4  t%4b
+    2 vref   bit4%  t%4b t%4
+    1 col%   bit3%  t%3  t%3b
+    1 vref   bit3%  t%3b t%3
+    1 col%   bit2%  t%2  t%2b
+    1 vref   bit2%  t%2b t%2
+    1 col%   bit1%  t%1  t%1b
+    1 vref   bit1%  t%1b t%1
+    1 col%   bit0%  t%0  t%0b
+    1 vref   bit0%  t%0b t%0
+}
+
+# Bus lines below the array, top first; a pair is split at the centre line
+set buses {
+    vss vref bridgea bridgeb cola colb outa outb
+    bit5a bit5b bit4a bit4b bit3a bit3b bit2a bit2b bit1a bit1b bit0a bit0b
+    vdda az azb
+    {ta5 tb5} {ta5b tb5b} {ta4 tb4} {ta4b tb4b} {ta3 tb3} {ta3b tb3b}
+    {ta2 tb2} {ta2b tb2b} {ta1 tb1} {ta1b tb1b} {ta0 tb0} {ta0b tb0b}
+}
+
+# Unit cell of the kit's generator, relative to its centre
+set unit_half {3.43 2.70}
+set capm_inner 1.77
+set capm_outer 3.23
+set top_centre -0.73
+
+# Pitches and channels
+# Bottom-plate tracks are metal3 islands joined to the plates through
+# metal2, so the kit's 1.34 um spacing from metal3 to a MiM cap and its
+# 0.4 um spacing to wide metal3 apply to them. Each column channel is
+# sized for the widest column.
+set row_pitch 7.6
+set track_pitch 0.8
+set track_width 0.4
+set track_gap_plate 3.95
+set track_gap_capm 4.7
+set centre_gap 3.8
+set spine_x 1.5
+set bus_pitch 0.8
+set device_pitch 5.4
+set switch_inner 9.0
+
+proc um {value} {
+    return [expr {round($value * 200)}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Draw a via with 0.1 um of metal around it
+proc via {kind x y} {
+    array set layers {v1 {metal1 metal2 0.26} v2 {metal2 metal3 0.28} v3 {metal3 metal4 0.32}}
+    lassign $layers($kind) lower upper size
+    set half [expr {$size / 2.0}]
+    set pad [expr {$half + 0.1}]
+    rect $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect [string map {v via} $kind] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Stack vias from metal1 up to metal4
+proc via_stack {x y from to} {
+    set kinds {v1 v2 v3}
+    foreach kind [lrange $kinds [expr {$from - 1}] [expr {$to - 2}]] {
+        via $kind $x $y
+    }
+}
+
+proc label_port {net layer x y} {
+    box values [um [expr {$x - 0.2}]] [um [expr {$y - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.2}]]
+    label $net c $layer
+    port make
+}
+
+# Nets of a unit code as {top bottom}
+proc unit_nets {code} {
+    global plates
+    set letter [string index $code 0]
+    set top_port [string index $code 1]
+    set bottom_port [string index $code 2]
+    if {$bottom_port eq ""} {set bottom_port $top_port}
+    lassign [dict get $plates $letter] top bottom
+    return [list [string map [list % $top_port] $top] [string map [list % $bottom_port] $bottom]]
+}
+
+proc mirrored {net} {
+    if {[regexp {^(.*[^0-9])([ab])$} $net -> stem port]} {
+        return $stem[string map {a b b a} $port]
+    }
+    if {[regexp {^t([ab])(.*)$} $net -> port rest]} {
+        return t[string map {a b b a} $port]$rest
+    }
+    return $net
+}
+
+# Place one unit capacitor with its centre at x y
+# Units right of the centre line are flipped, so the array mirrors.
+proc place_unit {name x y flip} {
+    global unit_half
+    lassign $unit_half hx hy
+    box values [um [expr {$x - $hx}]] [um [expr {$y - $hy}]] [um [expr {$x - $hx}]] [um [expr {$y - $hy}]]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 5 l 5 nx 1 ny 1
+    if {$flip < 0} {
+        select cell $name
+        sideways
+    }
+    select clear
+}
+
+# Place one switch transistor with its origin at x y
+proc place_device {name type width x y} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${type}_g5v0d10v5 $name w $width l 0.5 nf 1 \
+        guard 1 topc 1 botc 0 full_metal 1 viagb 100
+    set fixed [cellname list property [instance list celldef $name] FIXED_BBOX]
+    set dx [expr {[um $x] + [lindex $fixed 0]}]
+    set dy [expr {[um $y] + [lindex $fixed 1]}]
+    select cell $name
+    if {$dx >= 0} {move e ${dx}i} else {move w [expr {-$dx}]i}
+    if {$dy >= 0} {move n ${dy}i} else {move s [expr {-$dy}]i}
+    select clear
+}
+
+# Centre of a row track slot in the channel above a row
+proc slot_y {top_y slot} {
+    global row_pitch
+    set above [expr {$top_y + $row_pitch}]
+    if {$slot eq "upper"} {return [expr {$above - 3.29}]}
+    return [expr {$above - 4.19}]
+}
+
+# Whether a row track reaches over a column
+proc covers {kind columns column side} {
+    if {[llength $columns] == 0} {return 0}
+    set low [tcl::mathfunc::min {*}$columns]
+    set high [tcl::mathfunc::max {*}$columns]
+    if {($kind eq "sum") == ($side eq "left")} {
+        return [expr {$column >= $low}]
+    }
+    return [expr {$column <= $high}]
+}
+
+# Route one switch transistor to the bus lines above it
+# S and D are carried up on metal1 beside the gate so they pass under the
+# metal3 column tracks that land on the same bus lines.
+proc route_device {name type width x side nets line_y y_base} {
+    lassign $nets source drain gate
+    set y [expr {$y_base + $width / 2.0 + ($type eq "nfet" ? 0.925 : 0.95)}]
+    place_device $name $type $width $x $y
+    set y_sd [expr {$y - $width / 2.0 + 0.12}]
+    set y_gate [expr {$y + $width / 2.0 + ($type eq "nfet" ? 0.12 : 0.14)}]
+    set ends [list]
+    foreach {net strip lane} [list $source [expr {-$side * 0.395}] [expr {-$side * 0.9}] \
+                                   $drain [expr {$side * 0.395}] [expr {$side * 0.9}]] {
+        set strip_x [expr {$x + $strip}]
+        set lane_x [expr {$x + $lane}]
+        rect metal1 [expr {$strip_x - 0.23}] [expr {$y_sd - 0.23}] [expr {$strip_x + 0.23}] [expr {$y_sd + 0.23}]
+        hwire metal1 $y_sd $strip_x $lane_x 0.46
+        lappend ends $net $lane_x $y_sd
+    }
+    lappend ends $gate $x $y_gate
+    foreach {net lane_x from_y} $ends {
+        if {[dict exists $line_y $net]} {
+            set to_y [dict get $line_y $net]
+            vwire metal1 $lane_x $from_y $to_y 0.3
+            via v1 $lane_x $to_y
+        } else {
+            lappend ::loose_ends $net $lane_x $from_y
+        }
+    }
+
+    # Tie the guard ring to the rail below
+    via v1 $x [expr {$y_base + 0.115}]
+}
+
+proc cds_array_draw {} {
+    global placement switches buses unit_half top_centre
+    global row_pitch track_pitch track_width track_gap_plate track_gap_capm centre_gap
+    global spine_x bus_pitch device_pitch switch_inner array_pins loose_ends
+
+    lassign $unit_half hx hy
+    load cds_array -silent
+    snap internal
+    set array_pins [dict create]
+
+    # Read the table
+    set rows [list]
+    foreach line [split [string trim $placement] "\n"] {
+        lappend rows [regexp -all -inline {\S+} $line]
+    }
+    set row_count [llength $rows]
+    set column_count [llength [lindex $rows 0]]
+    set half_columns [expr {$column_count / 2}]
+    foreach row $rows {
+        if {[llength $row] != $column_count} {error "placement rows differ in length"}
+    }
+    puts "cds_array: $row_count x $column_count units"
+
+    # Collect the bottom nets of each column
+    # Right-half channels order their tracks as the mirror of the left.
+    for {set column 0} {$column < $column_count} {incr column} {
+        set nets [list]
+        foreach row $rows {
+            lappend nets [lindex [unit_nets [lindex $row $column]] 1]
+        }
+        if {$column < $half_columns} {
+            set column_nets($column) [lsort -unique $nets]
+        } else {
+            set mirror_nets [lsort -unique [lmap net $nets {mirrored $net}]]
+            set column_nets($column) [lmap net $mirror_nets {mirrored $net}]
+        }
+    }
+    set widest 0
+    for {set column 0} {$column < $column_count} {incr column} {
+        set widest [expr {max($widest, [llength $column_nets($column)])}]
+    }
+    set channel [expr {$widest * $track_pitch - ($track_pitch - $track_width)}]
+    set column_pitch [expr {$track_gap_plate + $channel + $track_gap_capm}]
+
+    # Column centres and orientation
+    # Left-half units keep the generator's orientation, with the
+    # bottom-plate contact towards their channel; right-half units flip.
+    set inner_x [expr {-($centre_gap + $channel + $track_gap_plate)}]
+    for {set column 0} {$column < $half_columns} {incr column} {
+        set x [expr {$inner_x - ($half_columns - 1 - $column) * $column_pitch}]
+        set mirror [expr {$column_count - 1 - $column}]
+        set column_x($column) $x
+        set column_x($mirror) [expr {-$x}]
+        set column_flip($column) 1
+        set column_flip($mirror) -1
+    }
+    for {set row 0} {$row < $row_count} {incr row} {
+        set row_y($row) [expr {-$row * $row_pitch}]
+    }
+    for {set column 0} {$column < $column_count} {incr column} {
+        set flip $column_flip($column)
+        set index 0
+        foreach net $column_nets($column) {
+            set track($column,$net) [expr {$column_x($column) + $flip * ($track_gap_plate + $track_width / 2.0 + $index * $track_pitch)}]
+            incr index
+        }
+    }
+
+    # Ports of each half-row
+    for {set row 1} {$row < $row_count - 1} {incr row} {
+        set left [expr {$row % 2 ? "a" : "b"}]
+        set right [expr {$row % 2 ? "b" : "a"}]
+        set sum_track($row,left) sum$left
+        set sum_track($row,right) sum$right
+        set bridge_track($row,left) bridge$left
+        set bridge_track($row,right) bridge$right
+    }
+
+    # Bus lines
+    set bus_top [expr {$row_y([expr {$row_count - 1}]) - $hy - 2.0}]
+    set line_y [dict create]
+    set index 0
+    foreach pair $buses {
+        set y [expr {$bus_top - $index * $bus_pitch}]
+        foreach net $pair {dict set line_y $net $y}
+        incr index
+    }
+    set bus_bottom [expr {$bus_top - ($index - 1) * $bus_pitch}]
+    set edge_x [expr {$column_x(0) - 7.0}]
+
+    # Place the units and tie each bottom plate to its column track
+    for {set row 0} {$row < $row_count} {incr row} {
+        for {set column 0} {$column < $column_count} {incr column} {
+            set code [lindex $rows $row $column]
+            set x $column_x($column)
+            set y $row_y($row)
+            set flip $column_flip($column)
+            place_unit C${row}_$column $x $y $flip
+            lassign [unit_nets $code] top bottom
+
+            set track_x $track($column,$bottom)
+            set via_x [expr {$x + $flip * 2.3}]
+            via v2 $via_x $y
+            hwire metal2 $y $via_x $track_x 0.48
+            via v2 $track_x $y
+            lappend track_taps($column,$bottom) $y
+
+            if {$top eq $bottom} {
+                # Short the dummy's top plate to its bottom-plate contact
+                rect metal4 [expr {$x + $flip * 1.2}] [expr {$y - 0.5}] [expr {$x + $flip * 3.1}] [expr {$y + 0.5}]
+            } else {
+                set unit_top($row,$column) $top
+            }
+        }
+    }
+    puts "cds_array: units placed"
+
+    # Draw the column tracks down to their bus lines
+    foreach key [array names track_taps] {
+        lassign [split $key ,] column net
+        set top_y [expr {[tcl::mathfunc::max {*}$track_taps($key)] + 0.24}]
+        vwire metal3 $track($column,$net) $top_y [expr {[dict get $line_y $net] - 0.24}] $track_width
+        via v2 $track($column,$net) [dict get $line_y $net]
+    }
+
+    # Sort the top plates onto the row tracks
+    # A unit reaches the sum track above its row or the bridge track below.
+    # It reaches the far track of either channel only where the near track
+    # does not pass over it.
+    set far [list]
+    foreach key [lsort -dictionary [array names unit_top]] {
+        lassign [split $key ,] row column
+        set top $unit_top($key)
+        set side [expr {$column < $half_columns ? "left" : "right"}]
+        if {$top eq $sum_track($row,$side)} {
+            lappend taps(sum,$row,$side) $column
+            lappend stubs $column $row [slot_y $row_y($row) lower] 0.25
+        } elseif {$top eq $bridge_track($row,$side)} {
+            lappend taps(bridge,$row,$side) $column
+            lappend stubs $column $row [slot_y $row_y([expr {$row + 1}]) upper] -0.25
+        } else {
+            lappend far $row $column $top $side
+        }
+    }
+    foreach {row column top side} $far {
+        set below [expr {$row + 1}]
+        set above [expr {$row - 1}]
+        if {![info exists taps(bridge,$row,$side)]} {set taps(bridge,$row,$side) {}}
+        if {![info exists taps(sum,$row,$side)]} {set taps(sum,$row,$side) {}}
+        if {[info exists sum_track($below,$side)] && $top eq $sum_track($below,$side)
+                && ![covers bridge $taps(bridge,$row,$side) $column $side]} {
+            lappend taps(sum,$below,$side) $column
+            lappend stubs $column $row [slot_y $row_y($below) lower] -0.25
+        } elseif {[info exists bridge_track($above,$side)] && $top eq $bridge_track($above,$side)
+                && ![covers sum $taps(sum,$row,$side) $column $side]} {
+            lappend taps(bridge,$above,$side) $column
+            lappend stubs $column $row [slot_y $row_y($row) upper] 0.25
+        } else {
+            error "cds_array: no track for $top at row $row column $column"
+        }
+    }
+
+    # Draw the top-plate stubs
+    foreach {column row track_y end} $stubs {
+        set stub_x [expr {$column_x($column) + $column_flip($column) * $top_centre}]
+        vwire metal4 $stub_x $row_y($row) [expr {$track_y + $end}] 0.8
+    }
+
+    # Draw the sum tracks into the spines at the centre
+    # The summing nodes stay on metal4 from plate to spine. A track that
+    # must pass the other port's spine dips to metal3 under it. In rows
+    # where both halves cross, one of them steps up to the free upper slot
+    # first, and the step alternates between the ports from row to row.
+    set sum_top -1e9
+    foreach key [array names taps sum,*] {
+        lassign [split $key ,] kind row side
+        if {[llength $taps($key)] == 0} continue
+        set sign [expr {$side eq "left" ? -1 : 1}]
+        set y [slot_y $row_y($row) lower]
+        set outer [expr {$sign < 0 ? [tcl::mathfunc::min {*}$taps($key)] : [tcl::mathfunc::max {*}$taps($key)]}]
+        set outer_x [expr {$column_x($outer) + $column_flip($outer) * $top_centre + $sign * 0.4}]
+        set net $sum_track($row,$side)
+        set own [expr {($net eq "suma") == ($side eq "left")}]
+        set spine [expr {$net eq "suma" ? -$spine_x : $spine_x}]
+        set dip_out [expr {$sign * 3.04}]
+        set dip_in [expr {$sign * 0.46}]
+        set step_side [expr {($row / 2) % 2 ? "left" : "right"}]
+        if {$own} {
+            hwire metal4 $y $outer_x $spine 0.5
+        } elseif {$side ne $step_side} {
+            hwire metal4 $y $outer_x $dip_out 0.5
+            via v3 $dip_out $y
+            hwire metal3 $y $dip_out $dip_in 0.52
+            via v3 $dip_in $y
+            hwire metal4 $y $dip_in $spine 0.5
+        } else {
+            set step_x [expr {$sign * 3.29}]
+            set upper [slot_y $row_y($row) upper]
+            hwire metal4 $y $outer_x $step_x 0.5
+            vwire metal4 $step_x [expr {$y - 0.25}] [expr {$upper + 0.25}] 0.5
+            via v3 $dip_out $upper
+            hwire metal3 $upper $dip_out $dip_in 0.52
+            via v3 $dip_in $upper
+            hwire metal4 $upper $dip_in $spine 0.5
+            set y $upper
+        }
+        set sum_top [expr {max($sum_top, $y + 0.26)}]
+    }
+
+    # Draw the bridge tracks out to the spines at the sides
+    set spine_inner [expr {$column_x(0) - $hx - 1.54}]
+    set spine_outer [expr {$spine_inner - 1.2}]
+    set bridge_top -1e9
+    foreach key [array names taps bridge,*] {
+        lassign [split $key ,] kind row side
+        if {[llength $taps($key)] == 0} continue
+        set sign [expr {$side eq "left" ? -1 : 1}]
+        set y [slot_y $row_y([expr {$row + 1}]) upper]
+        set bridge_top [expr {max($bridge_top, $y + 0.26)}]
+        set inner [expr {$sign < 0 ? [tcl::mathfunc::max {*}$taps($key)] : [tcl::mathfunc::min {*}$taps($key)]}]
+        set inner_end [expr {$column_x($inner) + $column_flip($inner) * $top_centre - $sign * 0.4}]
+        set net $bridge_track($row,$side)
+        set own [expr {($net eq "bridgea") == ($side eq "left")}]
+        set spine [expr {-$sign * ($own ? $spine_inner : $spine_outer)}]
+        hwire metal4 $y $inner_end $spine 0.5
+        via v3 $spine $y
+    }
+    foreach side {-1 1} {
+        foreach spine [list $spine_inner $spine_outer] net [list bridgea bridgeb] {
+            if {$side > 0} {set net [mirrored $net]}
+            set x [expr {-$side * $spine}]
+            set bottom_y [dict get $line_y $net]
+            vwire metal3 $x $bridge_top [expr {$bottom_y - 0.24}] 0.8
+            via v2 $x $bottom_y
+        }
+    }
+    puts "cds_array: plates routed"
+
+    # Draw the bus lines
+    foreach pair $buses {
+        set y [dict get $line_y [lindex $pair 0]]
+        if {[llength $pair] == 1} {
+            hwire metal2 $y $edge_x [expr {-$edge_x}] 0.4
+            dict set array_pins $pair [list metal2 [expr {$edge_x + 0.3}] $y]
+        } else {
+            hwire metal2 $y $edge_x -0.6 0.4
+            hwire metal2 $y 0.6 [expr {-$edge_x}] 0.4
+            dict set array_pins [lindex $pair 0] [list metal2 [expr {$edge_x + 0.3}] $y]
+            dict set array_pins [lindex $pair 1] [list metal2 [expr {-$edge_x - 0.3}] $y]
+        }
+    }
+    foreach net {colb outb} {
+        dict set array_pins $net [list metal2 [expr {-$edge_x - 0.3}] [dict get $line_y $net]]
+    }
+
+    # Place the switches below the bus, NMOS above PMOS
+    # Each PMOS sits half a pitch along from its NMOS, so the metal1 lanes
+    # of the lower row pass between the devices of the upper row.
+    set sum_jog [expr {$bus_bottom - 1.5}]
+    set nmos_base [expr {$sum_jog - 7.5}]
+    set pmos_base [expr {$nmos_base - 9.5}]
+    set cell_bottom [expr {$pmos_base - 1.0}]
+    foreach side {-1 1} port {a b} {
+        set loose_ends [list]
+        set index 0
+        foreach {width first second gate_n gate_p} $switches {
+            set first [string map [list % $port] $first]
+            set second [string map [list % $port] $second]
+            set gate_n [string map [list % $port] $gate_n]
+            set gate_p [string map [list % $port] $gate_p]
+            set x_n [expr {$side * ($switch_inner + $index * $device_pitch)}]
+            set x_p [expr {$x_n + $side * $device_pitch / 2.0}]
+            route_device N${port}$index nfet $width $x_n $side [list $first $second $gate_n] $line_y $nmos_base
+            route_device P${port}$index pfet $width $x_p $side [list $first $second $gate_p] $line_y $pmos_base
+            incr index
+        }
+        set outer_n [expr {$side * ($switch_inner + ($index - 1) * $device_pitch)}]
+
+        # Draw the body rails
+        foreach base [list $nmos_base $pmos_base] net {vss vdda} offset {4.5 5.4} {
+            set rail_y [expr {$base + 0.115}]
+            set end_x [expr {$outer_n + $side * $offset}]
+            hwire metal2 $rail_y [expr {$side * $switch_inner}] $end_x 0.46
+            via v1 $end_x $rail_y
+            vwire metal1 $end_x $rail_y [dict get $line_y $net] 0.3
+            via v1 $end_x [dict get $line_y $net]
+        }
+
+        # Join the autozero switch to the summing spine
+        set spine [expr {$side * $spine_x}]
+        set far_x $spine
+        foreach {net x y} $loose_ends {
+            if {![string match sum* $net]} {error "cds_array: $net has no bus line"}
+            vwire metal1 $x $y $sum_jog 0.3
+            via_stack $x $sum_jog 1 4
+            if {abs($x) > abs($far_x)} {set far_x $x}
+        }
+        hwire metal4 $sum_jog $far_x $spine 0.6
+    }
+
+    # Draw the summing spines down through the bus and switches
+    foreach net {suma sumb} x [list [expr {-$spine_x}] $spine_x] {
+        vwire metal4 $x $sum_top $cell_bottom 0.8
+        dict set array_pins $net [list metal4 $x [expr {$cell_bottom + 0.3}]]
+    }
+    puts "cds_array: switches placed"
+
+    # Label the ports
+    dict for {net pin} $array_pins {
+        if {[regexp {^(bit|bridge)} $net]} continue
+        label_port $net {*}$pin
+    }
+    select top cell
+    puts "cds_array: [box size] bottom $cell_bottom"
+    set ::array_bottom $cell_bottom
+    set ::array_edge $edge_x
+    set ::array_line_y $line_y
+    set ::array_corridor [expr {$switch_inner - 1.6}]
+}
