@@ -1,19 +1,17 @@
 # CDS capacitor array and switches
 
-# Placement of the unit capacitors, top row first, as seen from above.
-# Each code is a capacitor letter and the port of its top plate. A second
-# port letter, where given, sets the port of the bottom plate (Fba is a Cf
-# unit of port A on the summing node of port B).
-# Ports interleave by half-rows (A on the left of even rows and on the right
-# of odd rows), and the right half mirrors the left with the ports swapped,
-# so a linear gradient in either direction moves both gains alike and both
-# ports see the same wiring.
+# Unit placement, top row first
+# Each code is a capacitor letter and the port of its top plate; a second
+# port letter sets the port of the bottom plate where it differs (Fba would
+# be a Cf unit of port A on the summing node of port B).
 # Every group of two or more units is point-symmetric about the centre, so
-# its centroid sits there. The single units (Cb, bit 0 and the bank dummy)
-# take the four cells around the centre and their neighbours, mirrored
-# between the ports.
-# The outer ring and the two spare cells are dummy units (D) with both
-# plates on vss, which LVS drops.
+# its centroid is the centre. Port A takes the left half of the first row
+# inside the ring, the right half of the next and so on, and the right half
+# mirrors the left with the ports swapped, so a linear gradient in either
+# direction moves both gains alike. The single units (Cb, bit 0 and the
+# bank dummy) sit at the centre, mirrored between the ports.
+# The ring and the two spare cells are dummy units with both plates on vss,
+# which LVS drops.
 set placement {
     D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D
     D  5a 4a 5a 4a 5a 5a Sa Fa Sa Sb Fb Sb 5b 5b 4b 5b 4b 5b D
@@ -74,8 +72,6 @@ set buses {
 
 # Unit cell of the kit's generator, relative to its centre
 set unit_half {3.43 2.70}
-set capm_inner 1.77
-set capm_outer 3.23
 set top_centre -0.73
 
 # Pitches and channels
@@ -126,7 +122,7 @@ proc via {kind x y} {
     rect [string map {v via} $kind] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Stack vias from metal1 up to metal4
+# Stack vias from one metal up to another
 proc via_stack {x y from to} {
     set kinds {v1 v2 v3}
     foreach kind [lrange $kinds [expr {$from - 1}] [expr {$to - 2}]] {
@@ -151,8 +147,9 @@ proc unit_nets {code} {
     return [list [string map [list % $top_port] $top] [string map [list % $bottom_port] $bottom]]
 }
 
+# Same net in the other port
 proc mirrored {net} {
-    if {[regexp {^(.*[^0-9])([ab])$} $net -> stem port]} {
+    if {[regexp {^(sum|col|out|bridge|bit[0-5])([ab])$} $net -> stem port]} {
         return $stem[string map {a b b a} $port]
     }
     if {[regexp {^t([ab])(.*)$} $net -> port rest]} {
@@ -190,6 +187,7 @@ proc place_device {name type width x y} {
 }
 
 # Centre of a row track slot in the channel above a row
+# Both slots keep 0.4 um from the metal4 contact strips of the units.
 proc slot_y {top_y slot} {
     global row_pitch
     set above [expr {$top_y + $row_pitch}]
@@ -209,8 +207,8 @@ proc covers {kind columns column side} {
 }
 
 # Route one switch transistor to the bus lines above it
-# S and D are carried up on metal1 beside the gate so they pass under the
-# metal3 column tracks that land on the same bus lines.
+# The lanes run on metal1 so they can pass under the metal3 column tracks
+# that land on the same bus lines from above.
 proc route_device {name type width x side nets line_y y_base} {
     lassign $nets source drain gate
     set y [expr {$y_base + $width / 2.0 + ($type eq "nfet" ? 0.925 : 0.95)}]
@@ -249,6 +247,7 @@ proc cds_array_draw {} {
     lassign $unit_half hx hy
     load cds_array -silent
     snap internal
+    units internal
     set array_pins [dict create]
 
     # Read the table
@@ -359,6 +358,8 @@ proc cds_array_draw {} {
     puts "cds_array: units placed"
 
     # Draw the column tracks down to their bus lines
+    # Bottom plates run down the columns on metal3 and top plates along the
+    # rows on metal4, so the two meet only at right angles.
     foreach key [array names track_taps] {
         lassign [split $key ,] column net
         set top_y [expr {[tcl::mathfunc::max {*}$track_taps($key)] + 0.24}]
