@@ -8,7 +8,7 @@ CORNER ?= tt
 LOGIC_SOURCES := logic/ctrl_cosim.v logic/ctrl.sv
 COSIM := build/logic/ctrl_cosim.so
 
-.PHONY: all logic test channel sim signoff clean
+.PHONY: all logic test channel sim signoff layout clean
 
 all: logic
 
@@ -21,6 +21,19 @@ $(COSIM): $(LOGIC_SOURCES)
 	cd build/logic && rm -rf ctrl_cosim_obj_dir && \
 		ngspice vlnggen $(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	@test -f $@ || (cat build/logic/vlnggen.log; echo "vlnggen wrote no $@"; exit 1)
+
+# Draw the CDS core in Magic
+LAYOUT_SOURCES := layout/cds_core.tcl layout/cds_array.tcl layout/ota_fc.tcl
+CORE_GDS := build/layout/cds_core.gds
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): $(LAYOUT_SOURCES)
+	@mkdir -p build/layout
+	CDS_CORE_GDS=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/cds_core.tcl > build/layout/cds_core.log 2>&1 || (cat build/layout/cds_core.log; exit 1)
+	@grep "^cds_core:" build/layout/cds_core.log
+	@test -f $@ || (echo "magic wrote no $@"; exit 1)
 
 # Run the measurement tests
 test:
