@@ -411,10 +411,12 @@ proc cds_array_draw {} {
     }
 
     # Draw the sum tracks into the spines at the centre
-    # The summing nodes stay on metal4 from plate to spine. A track that
-    # must pass the other port's spine dips to metal3 under it. In rows
-    # where both halves cross, one of them steps up to the free upper slot
-    # first, and the step alternates between the ports from row to row.
+    # The summing nodes stay on metal4 in the row channels, clear of the
+    # output and bit tracks, and the two halves mirror each other, so both
+    # ports see the same wiring. A track that must pass the other port's
+    # spine dips to metal3 under it. In rows where both halves cross, one
+    # of them steps up to the free upper slot first, and the step
+    # alternates between the ports from row to row.
     set sum_top -1e9
     foreach key [array names taps sum,*] {
         lassign [split $key ,] kind row side
