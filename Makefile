@@ -8,7 +8,7 @@ CORNER ?= tt
 LOGIC_SOURCES := logic/ctrl_cosim.v logic/ctrl.sv
 COSIM := build/logic/ctrl_cosim.so
 
-.PHONY: all logic test channel sim signoff layout clean
+.PHONY: all logic test channel sim signoff layout layout-png clean
 
 all: logic
 
@@ -34,6 +34,10 @@ $(CORE_GDS): $(LAYOUT_SOURCES)
 		layout/cds_core.tcl > build/layout/cds_core.log 2>&1 || (cat build/layout/cds_core.log; exit 1)
 	@grep "^cds_core:" build/layout/cds_core.log
 	@test -f $@ || (echo "magic wrote no $@"; exit 1)
+
+# Draw the core's PNG for the documents, with the Python that has klayout
+layout-png: $(CORE_GDS)
+	$${PYTHON_EXE:-python3} doc/plot_layout.py $(CORE_GDS) doc/cds_core_layout.png
 
 # Run the measurement tests
 test:

@@ -15,14 +15,13 @@ import klayout.lay as lay
 WIDTH = 900
 
 
-def render(gds, png, layers):
+def render(gds, png, layers, box):
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(layers))
     view.max_hier()
     view.zoom_fit()
-    box = view.box()
-    height = int(WIDTH * box.height() / box.width()) if box.width() > 0 else WIDTH
+    height = int(WIDTH * box.height() / box.width()) + 40
     view.save_image(str(png), WIDTH, height)
 
 
@@ -32,13 +31,13 @@ def main():
     layers = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
     if not gds.is_file():
         sys.exit(f"plot_layout: no {gds}; run make layout first")
-    print(f"plot_layout: drawing {gds} into {png}")
-    render(gds, png, layers)
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
     box = top.dbbox()
     print(f"plot_layout: {top.name} is {box.width():.2f} um x {box.height():.2f} um")
+    print(f"plot_layout: drawing {gds} into {png}")
+    render(gds, png, layers, box)
 
 
 if __name__ == "__main__":
