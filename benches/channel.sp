@@ -80,8 +80,10 @@ Rtrima0 btrima0 trima0 1k
 * Start the nodes that only the controller's reset defines
 * The controller's outputs are low until its first clock, so AZ, CRST and RST
 * are open at the operating point and these nodes have no DC path.
-.ic v(xchan.xcore.xampa.sum)=0.8 v(xchan.xcore.xampb.sum)=0.8
-.ic v(xchan.xcore.xampa.bridge)=0.8 v(xchan.xcore.xampb.bridge)=0.8
+* The core's inner nets carry the extracted netlist's names (xampa_sum), because
+* every run simulates the drawn core.
+.ic v(xchan.xcore.xampa_sum)=0.8 v(xchan.xcore.xampb_sum)=0.8
+.ic v(xchan.xcore.xampa_xnet_bridge)=0.8 v(xchan.xcore.xampb_xnet_bridge)=0.8
 .ic v(xchan.cmpp)=0.8 v(xchan.cmpn)=0.8
 .ic v(xchan.xpixa.fd)={vdd - 0.7} v(xchan.xpixb.fd)={vdd - 0.7}
 

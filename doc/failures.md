@@ -58,3 +58,37 @@ leaves 0.010 mV per mV at slow.
 
 **Latch devices at 2 um x 1 um left little offset margin.** The offset was 2.34 mV rms over 12
 samples at tt. Latch devices of 4 um x 2 um give 2.0 mV rms over 20 samples.
+
+## Drawn core
+
+**The second device of each matched cascode pair was missing.** Magic's generator refused to
+place a cell with the same parameters on top of the first, so the OTA's right-hand PMOS and NMOS
+cascodes never appeared and LVS found 9 of 11 devices. Each device is now generated at its own
+spot away from the drawing and then moved into place.
+
+**Contact and metal1 spacing errors at the guard-ring corners.** Guard-ring vias on all four
+sides of the four-finger PMOS devices crowded the ring corners. The vias are drawn on the left
+and right sides only, where the wiring lands.
+
+**The two summing nodes were shorted.** In rows where both halves' metal4 summing tracks cross to
+the other port's spine, their pieces overlapped at the array's centre. One track now steps up to
+the free upper slot before it dips, and which one alternates from row to row, so both ports keep
+the same wiring (159.2 fF and 159.1 fF extracted).
+
+**Metal3 spacing to the MIM plates.** The bottom-plate tracks are separate metal3 pieces, so the
+wide-metal spacing (0.4 um) and the 1.34 um spacing to capm apply, and via pads stuck out 0.04 um
+past the track. The gap to the plate went from 3.73 to 3.95 um and to the cap from 4.57 to 4.7 um.
+
+**Metal1 spacing at the switch transistors.** An added gate pad sat 0.1 um from the source and
+drain strips, and a 0.125 um notch was left between the terminal pads and their risers. The pad
+was dropped and the jog widened to the pad width. The vss and vdda risers of each switch block
+were moved past the last PMOS, where one had landed 0.4 um from a terminal wire.
+
+**The OTA came out 200 times too small in the first top cell.** The box read back after the
+OTA was drawn was in microns, most likely because of the top script's own snap setting. The top
+script now sets internal units and snap after each draw.
+
+**The channel bench's start nodes vanished in the extracted core.** Its .ic named the summing and
+bridge nodes by their schematic paths, which the flat extracted netlist names xampa_sum and
+xampa_xnet_bridge. The operating point then failed into a transient start and the run was void.
+The .ic now uses the extracted names.
