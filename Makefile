@@ -44,16 +44,17 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Run the whole channel at one corner and print its figures
-channel: logic
+channel: logic layout
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 
 # Run any bench at one corner: make sim BENCH=linearity CORNER=slow
-sim: logic
+sim: logic layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Run the whole sign-off
-signoff: logic
+# Run the whole sign-off, the channel and then the drawn core
+signoff: logic layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 clean:
 	rm -rf build
