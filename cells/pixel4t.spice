@@ -6,8 +6,12 @@
 * The source side is the photodiode itself, which has no n+ diffusion, so the
 * source junction is left out. With it the empty photodiode node keeps charge
 * from one read to the next and shows about 4% lag.
-* narrow and short, least overlap onto the photodiode for a complete transfer
-XMtx fd tx pd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0 pd=1.84 ps=0
+* Native, so that the channel stays in strong inversion up to the FD level at
+* the end of a transfer. A 5 V NMOS ends the transfer in subthreshold, and the
+* charge it returns to the photodiode as it turns off then follows the FD level
+* of that read, which gave 0.9% lag into the next read.
+* narrow and at the native's shortest L, least overlap onto the photodiode
+XMtx fd tx pd vss sky130_fd_pr__nfet_05v0_nvt w=0.42 l=0.9 ad=0.21 as=0 pd=1.84 ps=0
 
 * Reset
 * native, so a VDDA gate resets fd hard to vpix; narrow for little feedthrough

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from yarix import linearity, mismatch, noise, records, settling, tracking
+from yarix import bench_channel, lag, linearity, mismatch, noise, records, settling, tracking
 
 
 # Linearity
@@ -130,6 +130,96 @@ def test_tracking_full_scale_follows_the_gain():
     halved = tracking.track_error_pct(charge, 2 * output)
     assert halved == pytest.approx(tracking.track_error_pct(charge, output))
 
+
+
+# Lag
+
+def test_lag_of_a_known_read():
+    assert lag.lag_pct((1.42, 0.02), (0.034, 0.020)) == pytest.approx(1.0)
+    assert lag.lag_pct((1.42, 0.02), (0.020, 0.020)) == pytest.approx(0, abs=1e-12)
+
+
+def test_lag_doubles_with_twice_the_residue():
+    assert lag.lag_pct((1.42, 0.02), (0.048, 0.020)) == pytest.approx(2 * lag.lag_pct((1.42, 0.02), (0.034, 0.020)))
+
+
+def test_lag_keeps_its_sign():
+    assert lag.lag_pct((1.42, 0.02), (0.006, 0.020)) == pytest.approx(-1.0)
+
+
+def test_lag_refuses_swapped_ports():
+    with pytest.raises(ValueError):
+        lag.lag_pct((0.02, 1.40), (0.020, 0.034))
+
+
+# Whole-channel record
+
+def channel_record(lag_charge=(1.0, 0.0, 0.0, 0.0), residue=0.0138):
+    """A record of the channel bench: calibration, six tracked reads and two lag reads."""
+    qfs, gain = 6.4e-15, 1.4 / 6.4e-15
+    pairs = [(0.95, 0.05), (0.05, 0.95), (0.70, 0.40), (0.40, 0.70), (0.55, 0.0), (0.0, 0.55),
+             lag_charge[:2], lag_charge[2:]]
+    time = np.arange(0, 120e-6, 10e-9)
+    record = {name: np.zeros(time.size) for name in bench_channel.TRIM_BITS + ["v(outa)", "v(outb)",
+              "v(sample)", "v(cal)", "v(clip)", "i(vlighta)", "i(vlightb)"]}
+    record["time"] = time
+    record["v(trima5)"][:] = 1.8
+    record["v(cal)"][time < 78e-6] = 1.8
+    for name in bench_channel.SUPPLIES:
+        record[f"i({name})"] = np.full(time.size, -10e-6)
+    for name in bench_channel.SUPPLY_NODES.values():
+        record[name] = np.full(time.size, 3.3)
+
+    # Calibration: steps of 0.7 V on both ports at mid code and at the final code
+    for cycle, step in enumerate((0.7, 0.0, 0.7, 0.0)):
+        start = 10e-6 + cycle * 4e-6
+        record["v(sample)"][(time >= start) & (time < start + 50e-9)] = 1.8
+        record["v(sample)"][(time >= start + 2e-6) & (time < start + 2.05e-6)] = 1.8
+        for name in ("v(outa)", "v(outb)"):
+            record[name][(time >= start + 1e-6) & (time < start + 3e-6)] = step
+
+    # Reads: light, then a step that carries the previous read's residue on port A
+    previous = 0.0
+    for index, (charge_a, charge_b) in enumerate(pairs):
+        start = 78.15e-6 + index * 5e-6
+        light = (time >= start + 0.1e-6) & (time < start + 1.1e-6)
+        record["i(vlighta)"][light] = charge_a * qfs / 1e-6
+        record["i(vlightb)"][light] = charge_b * qfs / 1e-6
+        for offset in (2.2e-6, 4.7e-6):
+            record["v(sample)"][(time >= start + offset) & (time < start + offset + 50e-9)] = 1.8
+        hold = (time >= start + 2.5e-6) & (time < start + 5e-6)
+        record["v(outa)"][hold] = gain * qfs * (charge_a + residue * previous)
+        record["v(outb)"][hold] = gain * qfs * charge_b
+        previous = charge_a
+    return record
+
+
+def test_channel_figures_of_a_known_record():
+    figures = bench_channel.figures(channel_record(), 1.8)
+    assert figures["lag_pct"] == pytest.approx(1.38, rel=0.01)
+    assert figures["trim_code"] == 32
+    assert figures["clip"] == 0
+    assert figures["mismatch_after_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["read0_dq_fc"] == pytest.approx(5.76, rel=0.01)
+
+
+def test_channel_lag_doubles_with_twice_the_residue():
+    single = bench_channel.figures(channel_record(residue=0.01), 1.8)["lag_pct"]
+    double = bench_channel.figures(channel_record(residue=0.02), 1.8)["lag_pct"]
+    assert double == pytest.approx(2 * single, rel=0.01)
+
+
+@pytest.mark.parametrize("lag_charge", [(0.0, 1.0, 0.0, 0.0), (1.0, 0.0, 0.3, 0.0), (1.0, 0.0, 0.0, 0.3)])
+def test_channel_refuses_lag_reads_that_are_not_full_then_dark(lag_charge):
+    with pytest.raises(records.RecordError):
+        bench_channel.figures(channel_record(lag_charge), 1.8)
+
+
+def test_channel_refuses_a_record_short_of_reads():
+    record = channel_record()
+    record["v(sample)"][record["time"] > 112e-6] = 0
+    with pytest.raises(records.RecordError):
+        bench_channel.figures(record, 1.8)
 
 # Noise
 

@@ -7,13 +7,14 @@ from pathlib import Path
 import numpy as np
 from scipy.integrate import cumulative_trapezoid
 
-from . import mismatch, records, tracking
+from . import lag, mismatch, records, tracking
 
 SUPPLIES = ["vdda", "vddl", "vpixhi", "vpixlo", "vref"]
 SUPPLY_NODES = {"vdda": "v(vdda)", "vddl": "v(vddl)", "vpixhi": "v(vpix_hi)", "vpixlo": "v(vpix_lo)", "vref": "v(vref)"}
 TRIM_BITS = [f"v(trima{bit})" for bit in range(5, -1, -1)]
 CALIBRATION_SAMPLES = 8
-READS = 6
+TRACKED_READS = 6
+READS = TRACKED_READS + 2
 
 
 def port_steps(record, instants):
@@ -72,6 +73,15 @@ def figures(record, logic_high):
     starts = np.concatenate([[cal_end], reads[1::2][:-1]])
     charge = np.array([[charge_between(time, record[f"i(vlight{port})"], start, pre) for port in "ab"]
                        for start, pre in zip(starts, reads[0::2])])
+
+    # Lag from the full-scale read on port A into the dark read after it
+    # lag_pct is the dark read's differential step in % of the full-scale read's,
+    # with port B, dark in both reads, as the reference for the dark level.
+    full_charge, dark_charge = charge[TRACKED_READS], charge[TRACKED_READS + 1]
+    if full_charge[0] <= 0 or max(abs(full_charge[1]), *np.abs(dark_charge)) > 0.01 * full_charge[0]:
+        raise records.RecordError("the lag reads are not full scale on port A followed by dark")
+    result["lag_pct"] = lag.lag_pct(steps[TRACKED_READS], steps[TRACKED_READS + 1])
+    steps, charge = steps[:TRACKED_READS], charge[:TRACKED_READS]
     difference = steps[:, 0] - steps[:, 1]
     charge_difference = charge[:, 0] - charge[:, 1]
     result["track_err_pct"] = tracking.track_error_pct(charge_difference, difference)

@@ -14,6 +14,16 @@ photodiode node let the falling gate push charge into the well, and the next rea
 TX went to W 0.42 um, and its source junction is left to the photodiode model because the
 photodiode is that diffusion. Lag fell to 0.8%.
 
+**Mirrored charge pairs read up to 17 mV apart, from 0.9% lag.** With identical ports at tt,
+charges of (0.95, 0.05) read +1248.2 mV and (0.05, 0.95) -1230.7 mV, which set track_err_pct
+at 1.08% (1.59% at slow). A deck of consecutive reads without the controller showed a 0.05 read
+12 mV larger after a full-scale read than after a dark one. The 5 V NMOS transfer gate ended
+each transfer in subthreshold, so the empty photodiode node stopped at a level that followed
+the FD level of that read, and the charge that TX returned to the photodiode as it turned off
+followed it too. TX is now a native nfet_05v0_nvt (W 0.42 um, L 0.9 um), which stays in strong
+inversion up to the FD level and leaves the same residue after every read. The mirrored pairs
+now agree within 2 mV, and the channel bench prints the lag as lag_pct.
+
 **A dark read came out at full scale.** With RST off at the operating point, FD floated low and
 pulled the photodiode below its pinning level, so it held 5.7 fC. Benches now start with RST high.
 
@@ -58,3 +68,10 @@ leaves 0.010 mV per mV at slow.
 
 **Latch devices at 2 um x 1 um left little offset margin.** The offset was 2.34 mV rms over 12
 samples at tt. Latch devices of 4 um x 2 um give 2.0 mV rms over 20 samples.
+
+## Benches
+
+**The channel bench's initial conditions missed the bridge nodes.** After the capacitor network
+moved from cds_amp into cds_net, the deck still set xchan.xcore.xampa.bridge, which no longer
+exists, and ngspice's warning voided every channel run. The deck now sets the node inside
+cds_net.
