@@ -89,4 +89,8 @@ Rtrima0 btrima0 trima0 1k
 * Tighten chgtol, because each read moves only a few fC, and reltol, because
 * the comparator resolves a fraction of a millivolt. Charge and current tolerances
 * 100 times tighter moved track_err_pct by 0.01 points and took 40% longer.
-.option gmin=1e-15 chgtol=1e-17 abstol=1e-13 reltol=1e-4
+* Put trtol back to 7, because ngspice drops it to 1 for the d_cosim instance.
+* At tt and slow, nominal and with mismatch, the trim codes and mismatch figures
+* came out the same, track_err_pct moved by under 0.01 points and lag_pct by
+* under 0.02, and the run took 40% less time.
+.option gmin=1e-15 chgtol=1e-17 abstol=1e-13 reltol=1e-4 xtrtol=7
