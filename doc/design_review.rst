@@ -63,3 +63,64 @@ is not built yet, the table says which later part will carry it.
      - Budget per port of 100 uV SF (gate area at least 1 um2), 50 uV column load,
        145 uV autozero release and 155 uV OTA in hold
      - Noise bench, which prints each contribution at every corner
+
+Trim search far from mid code
+-----------------------------
+
+The kit's MIM mismatch leaves the two ports within about 0.1% of each other, so
+the fixed-seed mismatch runs of the channel bench end the search within a code
+or two of mid code 32. To show R2 and R3 across the bank's range, the testbench
+in benches/trim_range.sp makes a port gain difference outside the IP. A resistor
+runs from one column line to a source held at that line's level in reset
+(1.91 V at tt), so it lowers that port's follower gain alone and carries no
+current while the reference level is sampled. A resistor on colb makes port A
+the larger, and the search must then lower port A's code.
+
+You run all three cases with ``make trim-range``, which calls::
+
+    signoff sim signoff/trim/trim.toml trim_range --corner a_plus_2,a_minus_2,a_plus_6 --samples 0 -j 2
+
+These are schematic runs at tt with the controller acting. The figures come
+from the channel bench's post script. mismatch_before_pct is measured at mid
+code, so it is the difference that the testbench made, and port A's step is the
+larger where the resistor sits on colb. The expected code is 32 less the signed
+mismatch over the bank step of 0.094%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 16 16 12 12 12
+
+   * - Run
+     - Resistor
+     - mismatch_before_pct
+     - mismatch_after_pct
+     - trim_code
+     - Expected code
+     - clip
+   * - a_plus_2
+     - 620 kOhm on colb
+     - 2.044 (A larger)
+     - 0.050
+     - 10
+     - 10
+     - 0
+   * - a_minus_2
+     - 620 kOhm on cola
+     - 2.003 (A smaller)
+     - 0.008
+     - 54
+     - 53
+     - 0
+   * - a_plus_6
+     - 200 kOhm on colb
+     - 6.474 (A larger)
+     - 3.297
+     - 0
+     - beyond 0
+     - 1
+
+Inside the span the search ends within one code of the expected code and leaves
+under 0.05%, against the specification's 0.5%. Beyond the span both registers
+end at code 0, the bank gives its full 3.2%, and CLIP is asserted. Note that
+track_err_pct in these runs (2.2% to 8.2%) carries the resistor's own
+nonlinearity over the read swing, so it is not a figure of the channel.
