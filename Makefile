@@ -8,7 +8,7 @@ CORNER ?= tt
 LOGIC_SOURCES := logic/ctrl_cosim.v logic/ctrl.sv
 COSIM := build/logic/ctrl_cosim.so
 
-.PHONY: all logic test channel sim signoff clean
+.PHONY: all logic test channel sim trim-range crossings signoff clean
 
 all: logic
 
@@ -33,6 +33,15 @@ channel: logic
 # Run any bench at one corner: make sim BENCH=linearity CORNER=slow
 sim: logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Run the trim search with a port gain difference of +2%, -2% and +6% at tt
+trim-range: logic
+	signoff sim signoff/trim/trim.toml trim_range --corner a_plus_2,a_minus_2,a_plus_6 --samples 0 -j 2
+
+# Run every bench once at the crossings of the supply, temperature and passives
+crossings: logic
+	signoff sim signoff/crossings/crossings.toml linearity settling noise stability channel \
+		--corner slow,ff_hot_low_supply,ss_cold_rc_low,ff_hot_rc_high --samples 0 -j 2
 
 # Run the whole sign-off
 signoff: logic

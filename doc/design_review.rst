@@ -44,8 +44,9 @@ is not built yet, the table says which later part will carry it.
      - Blocks trim_mismatch on a 1.5 to 2 sigma sample
      - Comparator input pair of 8 um x 4 um and latch devices of at least
        2 um x 1 um. The controller raises CLIP when a register ends at 0 or 63.
-     - Channel bench (mismatch_after_pct, clip) and its fixed-seed mismatch run.
-       The logic bench cases with offsets of plus and minus 15 mV and mismatch of
+     - Channel bench (mismatch_after_pct, clip) and its fixed-seed mismatch run,
+       and the trim_range runs below, which move the match to codes 10 and 54
+       and beyond the span. The logic bench cases with offsets of plus and minus 15 mV and mismatch of
        plus and minus 2% come with the logic bench, not built yet.
    * - R4
      - Each comparison also carries the ports' read noise, about one code at the

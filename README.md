@@ -88,6 +88,12 @@ and pass the measurement tests with
 `make sim BENCH=linearity CORNER=slow` runs any one bench at one corner, and `make signoff`
 runs the whole sign-off, as CI does in `.ci/run`.
 
+Two longer runs stay outside CI, and their results are in doc/design_review.rst.
+`make trim-range` runs the whole channel at tt three times with a port gain difference made in
+the testbench (about +2%, -2% and +6%), and `make crossings` runs every bench once at the
+crossings of process, supply, temperature and passives. Their configurations sit in
+signoff/trim/ and signoff/crossings/, where `.ci/run` does not look.
+
 ## Layout of the project
 
 | folder | contents |
