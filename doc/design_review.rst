@@ -125,3 +125,98 @@ under 0.05%, against the specification's 0.5%. Beyond the span both registers
 end at code 0, the bank gives its full 3.2%, and CLIP is asserted. Note that
 track_err_pct in these runs (2.2% to 8.2%) carries the resistor's own
 nonlinearity over the read swing, so it is not a figure of the channel.
+
+Crossings of the specification's ranges
+---------------------------------------
+
+Every bench was run once at the crossings that the specification's ranges
+allow. Slow and cold is the project's own slow corner (ss, VDDA 3.0 V, VDDL
+1.62 V, -20 C, resistors and capacitors high). The other three are set in
+signoff/crossings/crossings.toml:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 12 12 10 34
+
+   * - Corner
+     - Process
+     - VDDA, VDDL (V)
+     - Temperature (C)
+     - Passives
+     - Crosses
+   * - ff_hot_low_supply
+     - ff
+     - 3.0, 1.62
+     - 85
+     - low
+     - fast and hot at the low supply
+   * - ss_cold_rc_low
+     - ss
+     - 3.0, 1.62
+     - -20
+     - low
+     - slow transistors against fast passives
+   * - ff_hot_rc_high
+     - ff
+     - 3.6, 1.98
+     - 85
+     - high
+     - fast transistors against slow passives
+
+You run them with ``make crossings``, which calls::
+
+    signoff sim signoff/crossings/crossings.toml linearity settling noise stability channel --corner slow,ff_hot_low_supply,ss_cold_rc_low,ff_hot_rc_high --samples 0 -j 2
+
+These are schematic runs. The channel runs are nominal, without mismatch
+samples, so the ports are identical and the search ends at mid code 32 with
+CLIP low at every crossing. Every figure meets its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure (limit)
+     - slow
+     - ff_hot_low_supply
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+   * - linearity.fd_span_v (at least 0.8)
+     - 0.851
+     - 0.857
+     - 0.851
+     - 0.910
+   * - linearity.inl_pct (at most 2)
+     - 0.084
+     - 0.064
+     - 0.084
+     - 0.036
+   * - settling.t_settle_us (at most 2)
+     - 0.93
+     - 1.00
+     - 0.80
+     - 1.21
+   * - noise.vn_in_diff_uv (at most 700, 450 stretch)
+     - 269
+     - 355
+     - 303
+     - 310
+   * - stability.pm_deg (at least 60)
+     - 88.4
+     - 84.5
+     - 85.8
+     - 86.6
+   * - channel.track_err_pct (at most 3)
+     - 0.99
+     - 0.90
+     - 1.01
+     - 0.68
+   * - channel.p_pair_uw (400 at tt only)
+     - 222
+     - 205
+     - 222
+     - 256
+   * - channel.lag_pct (no limit)
+     - 0.11
+     - 0.21
+     - 0.13
+     - 0.10
