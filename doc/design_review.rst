@@ -44,8 +44,9 @@ is not built yet, the table says which later part will carry it.
      - Blocks trim_mismatch on a 1.5 to 2 sigma sample
      - Comparator input pair of 8 um x 4 um and latch devices of at least
        2 um x 1 um. The controller raises CLIP when a register ends at 0 or 63.
-     - Channel bench (mismatch_after_pct, clip) and its fixed-seed mismatch run.
-       The logic bench cases with offsets of plus and minus 15 mV and mismatch of
+     - Channel bench (mismatch_after_pct, clip) and its fixed-seed mismatch run,
+       and the trim_range runs below, which move the match to codes 10 and 54
+       and beyond the span. The logic bench cases with offsets of plus and minus 15 mV and mismatch of
        plus and minus 2% come with the logic bench, not built yet.
    * - R4
      - Each comparison also carries the ports' read noise, about one code at the
@@ -63,3 +64,159 @@ is not built yet, the table says which later part will carry it.
      - Budget per port of 100 uV SF (gate area at least 1 um2), 50 uV column load,
        145 uV autozero release and 155 uV OTA in hold
      - Noise bench, which prints each contribution at every corner
+
+Trim search far from mid code
+-----------------------------
+
+The kit's MIM mismatch leaves the two ports within about 0.1% of each other, so
+the fixed-seed mismatch runs of the channel bench end the search within a code
+or two of mid code 32. To show R2 and R3 across the bank's range, the testbench
+in benches/trim_range.sp makes a port gain difference outside the IP. A resistor
+runs from one column line to a source held at that line's level in reset
+(1.91 V at tt), so it lowers that port's follower gain alone and carries no
+current while the reference level is sampled. A resistor on colb makes port A
+the larger, and the search must then lower port A's code.
+
+You run all three cases with ``make trim-range``, which calls::
+
+    signoff sim signoff/trim/trim.toml trim_range --corner a_plus_2,a_minus_2,a_plus_6 --samples 0 -j 2
+
+These are schematic runs at tt with the controller acting. The figures come
+from the channel bench's post script. mismatch_before_pct is measured at mid
+code, so it is the difference that the testbench made, and port A's step is the
+larger where the resistor sits on colb. The expected code is 32 less the signed
+mismatch over the bank step of 0.094%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 16 16 12 12 12
+
+   * - Run
+     - Resistor
+     - mismatch_before_pct
+     - mismatch_after_pct
+     - trim_code
+     - Expected code
+     - clip
+   * - a_plus_2
+     - 620 kOhm on colb
+     - 2.044 (A larger)
+     - 0.050
+     - 10
+     - 10
+     - 0
+   * - a_minus_2
+     - 620 kOhm on cola
+     - 2.003 (A smaller)
+     - 0.008
+     - 54
+     - 53
+     - 0
+   * - a_plus_6
+     - 200 kOhm on colb
+     - 6.474 (A larger)
+     - 3.297
+     - 0
+     - beyond 0
+     - 1
+
+Inside the span the search ends within one code of the expected code and leaves
+under 0.05%, against the specification's 0.5%. Beyond the span both registers
+end at code 0, the bank gives its full 3.2%, and CLIP is asserted. Note that
+track_err_pct in these runs (2.2% to 8.2%) carries the resistor's own
+nonlinearity over the read swing, so it is not a figure of the channel.
+
+Crossings of the specification's ranges
+---------------------------------------
+
+Every bench was run once at the crossings that the specification's ranges
+allow. Slow and cold is the project's own slow corner (ss, VDDA 3.0 V, VDDL
+1.62 V, -20 C, resistors and capacitors high). The other three are set in
+signoff/crossings/crossings.toml:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 12 12 10 34
+
+   * - Corner
+     - Process
+     - VDDA, VDDL (V)
+     - Temperature (C)
+     - Passives
+     - Crosses
+   * - ff_hot_low_supply
+     - ff
+     - 3.0, 1.62
+     - 85
+     - low
+     - fast and hot at the low supply
+   * - ss_cold_rc_low
+     - ss
+     - 3.0, 1.62
+     - -20
+     - low
+     - slow transistors against fast passives
+   * - ff_hot_rc_high
+     - ff
+     - 3.6, 1.98
+     - 85
+     - high
+     - fast transistors against slow passives
+
+You run them with ``make crossings``, which calls::
+
+    signoff sim signoff/crossings/crossings.toml linearity settling noise stability channel --corner slow,ff_hot_low_supply,ss_cold_rc_low,ff_hot_rc_high --samples 0 -j 2
+
+These are schematic runs. The channel runs are nominal, without mismatch
+samples, so the ports are identical and the search ends at mid code 32 with
+CLIP low at every crossing. Every figure meets its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure (limit)
+     - slow
+     - ff_hot_low_supply
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+   * - linearity.fd_span_v (at least 0.8)
+     - 0.851
+     - 0.857
+     - 0.851
+     - 0.910
+   * - linearity.inl_pct (at most 2)
+     - 0.084
+     - 0.064
+     - 0.084
+     - 0.036
+   * - settling.t_settle_us (at most 2)
+     - 0.93
+     - 1.00
+     - 0.80
+     - 1.21
+   * - noise.vn_in_diff_uv (at most 700, 450 stretch)
+     - 269
+     - 355
+     - 303
+     - 310
+   * - stability.pm_deg (at least 60)
+     - 88.4
+     - 84.5
+     - 85.8
+     - 86.6
+   * - channel.track_err_pct (at most 3)
+     - 0.99
+     - 0.90
+     - 1.01
+     - 0.68
+   * - channel.p_pair_uw (400 at tt only)
+     - 222
+     - 205
+     - 222
+     - 256
+   * - channel.lag_pct (no limit)
+     - 0.11
+     - 0.21
+     - 0.13
+     - 0.10
