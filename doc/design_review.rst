@@ -65,6 +65,69 @@ is not built yet, the table says which later part will carry it.
        145 uV autozero release and 155 uV OTA in hold
      - Noise bench, which prints each contribution at every corner
 
+Review of the first cut
+-----------------------
+
+The first cut of the whole channel was read as a design review. Its findings
+and their repairs are below. Every run named here was made on the drawn and
+extracted core unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Repair
+     - Run that shows it
+   * - C1
+     - The stability bench rebuilt cds_amp's units, switches and wire loads in
+       a copy of its own, which any later change to the amplifier would leave
+       stale.
+     - The capacitor and switch network is its own cell, cds_net, and cds_amp
+       is ota_fc plus cds_net. The bench places its probe between the two cells
+       and copies neither. Once the core was drawn, the bench gained the
+       extracted wiring of the summing node and the output as loads.
+     - ``signoff sim signoff/yarix.toml stability --corner tt``: 85.23 deg
+       before the split and 85.23 deg after it, 85.80 deg with the schematic
+       wire loads dropped, and 86.24 deg with the extracted wiring.
+   * - C2
+     - The fixed-seed mismatch runs start within 0.1% of a match, so the bank's
+       span, the offset-free mean and CLIP had no transistor evidence.
+     - A testbench makes a port gain difference outside the IP (below).
+     - ``make trim-range`` (below).
+   * - C3
+     - Mirrored charge pairs read up to 17 mV apart, which set track_err_pct.
+     - The cause was lag from the 5 V transfer gate, which ends each transfer
+       in subthreshold (doc/failures.md). TX is now a native nfet_05v0_nvt,
+       which departs from the plan's block table. The channel bench prints the
+       lag after a full-scale read as lag_pct.
+     - Channel bench, nominal, on the schematic core: lag_pct 1.41% before and
+       0.10% after at tt, 1.46% and 0.11% at slow. track_err_pct went from 1.07%
+       to 0.83% at tt. On the extracted core lag_pct is 0.09% to 0.19% at the
+       crossings below.
+   * - C4
+     - The linearity sweep stops at 1.1 times full-scale charge, so fd_span_v
+       is the sweep's end, not the circuit's linear range.
+     - Not repaired here. The output against FD swept past the knee belongs to
+       the datasheet, which is not written yet.
+     - None yet. The datasheet is on the pending list.
+   * - C5
+     - Each group of identical units carried the same comment above every unit.
+     - cds_net and cmp_input carry one comment a group, and each unit is still
+       its own instance.
+     - Reading cells/cds_net.spice and cells/cmp_input.spice.
+   * - C6
+     - One channel run at slow took 11 to 12 minutes of one core on a loaded
+       machine, against a 15-minute time-out.
+     - The channel decks give back ngspice's normal timestep tolerance
+       (xtrtol 7), which ngspice drops to 1 when the controller is in the deck.
+       Trim codes and mismatch figures were identical, and track_err_pct moved
+       by under 0.01 points. The channel bench's time-out is 25 minutes.
+     - On one core of an idle machine, schematic core: 216 s before and 135 s
+       after at tt, 230 s and 142 s at slow. The extracted core at slow took
+       319 s before the repair.
+
 Trim search far from mid code
 -----------------------------
 
@@ -81,50 +144,55 @@ You run all three cases with ``make trim-range``, which calls::
 
     signoff sim signoff/trim/trim.toml trim_range --corner a_plus_2,a_minus_2,a_plus_6 --samples 0 -j 2
 
-These are schematic runs at tt with the controller acting. The figures come
-from the channel bench's post script. mismatch_before_pct is measured at mid
-code, so it is the difference that the testbench made, and port A's step is the
-larger where the resistor sits on colb. The expected code is 32 less the signed
-mismatch over the bank step of 0.094%.
+These runs are at tt with the controller acting and the core extracted. The
+figures come from the channel bench's post script. mismatch_before_pct is
+measured at mid code, so it is the difference that the testbench made.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 18 16 16 12 12 12
+   :widths: 14 20 18 18 12 10
 
    * - Run
      - Resistor
      - mismatch_before_pct
      - mismatch_after_pct
      - trim_code
-     - Expected code
      - clip
    * - a_plus_2
      - 620 kOhm on colb
-     - 2.044 (A larger)
-     - 0.050
-     - 10
-     - 10
+     - 2.03 (A larger)
+     - 0.13
+     - 7
      - 0
    * - a_minus_2
      - 620 kOhm on cola
-     - 2.003 (A smaller)
-     - 0.008
-     - 54
-     - 53
+     - 1.99 (A smaller)
+     - 0.03
+     - 56
      - 0
    * - a_plus_6
      - 200 kOhm on colb
-     - 6.474 (A larger)
-     - 3.297
+     - 6.44 (A larger)
+     - 3.61
      - 0
-     - beyond 0
      - 1
 
-Inside the span the search ends within one code of the expected code and leaves
-under 0.05%, against the specification's 0.5%. Beyond the span both registers
-end at code 0, the bank gives its full 3.2%, and CLIP is asserted. Note that
-track_err_pct in these runs (2.2% to 8.2%) carries the resistor's own
-nonlinearity over the read swing, so it is not a figure of the channel.
+Inside the span the search leaves at most 0.13%, against the specification's
+0.5%. Beyond the span both registers end at code 0, the bank gives its full
+reach, and CLIP is asserted. The extracted bank step is about 0.082% (25 codes
+for 2.03%), below the schematic's 0.094%, because the bridge node carries about
+400 fF of wiring. The same cases on the schematic core ended at codes 10 and 54
+with 0.05% and 0.01% left. Note that track_err_pct in these runs (2.2% to 8.4%)
+carries the resistor's own nonlinearity over the read swing, so it is not a
+figure of the channel.
+
+With identical ports the search on the extracted core ends at code 31, one code
+below the match, at every corner and crossing, and leaves 0.11%. Port B's step,
+at a fixed code 32, also moves by about 0.1% between the measurement at mid
+code and the one at the final code, so part of this is coupling from port A's
+bank into port B through the array's wiring (the two bridge nodes share 65 fF
+and the two bit-5 lines 114 fF). Its cause is not fully found. It stays inside
+the trim budget's rounding and quantization lines.
 
 Crossings of the specification's ranges
 ---------------------------------------
@@ -167,9 +235,11 @@ You run them with ``make crossings``, which calls::
 
     signoff sim signoff/crossings/crossings.toml linearity settling noise stability channel --corner slow,ff_hot_low_supply,ss_cold_rc_low,ff_hot_rc_high --samples 0 -j 2
 
-These are schematic runs. The channel runs are nominal, without mismatch
-samples, so the ports are identical and the search ends at mid code 32 with
-CLIP low at every crossing. Every figure meets its row.
+The core is extracted in every bench but stability, which runs ota_fc and
+cds_net as schematics with the extracted wiring as loads. The channel runs are
+nominal, without mismatch samples, and the search ends at code 31 with CLIP low
+at every crossing. Every figure meets its row. The same runs made earlier on
+the schematic core, before it was drawn, also met every row.
 
 .. list-table::
    :header-rows: 1
@@ -186,37 +256,42 @@ CLIP low at every crossing. Every figure meets its row.
      - 0.851
      - 0.910
    * - linearity.inl_pct (at most 2)
-     - 0.084
-     - 0.064
-     - 0.084
-     - 0.036
+     - 0.088
+     - 0.067
+     - 0.089
+     - 0.039
    * - settling.t_settle_us (at most 2)
-     - 0.93
-     - 1.00
-     - 0.80
-     - 1.21
-   * - noise.vn_in_diff_uv (at most 700, 450 stretch)
-     - 269
-     - 355
-     - 303
-     - 310
-   * - stability.pm_deg (at least 60)
-     - 88.4
-     - 84.5
-     - 85.8
-     - 86.6
-   * - channel.track_err_pct (at most 3)
      - 0.99
-     - 0.90
-     - 1.01
-     - 0.68
+     - 1.12
+     - 0.87
+     - 1.34
+   * - noise.vn_in_diff_uv (at most 700, 450 stretch)
+     - 261
+     - 344
+     - 292
+     - 302
+   * - stability.pm_deg (at least 60)
+     - 88.5
+     - 85.1
+     - 86.2
+     - 87.0
+   * - channel.track_err_pct (at most 3)
+     - 1.02
+     - 0.91
+     - 1.02
+     - 0.71
+   * - channel.mismatch_after_pct (at most 0.5)
+     - 0.11
+     - 0.11
+     - 0.11
+     - 0.11
    * - channel.p_pair_uw (400 at tt only)
-     - 222
-     - 205
-     - 222
-     - 256
+     - 219
+     - 207
+     - 219
+     - 258
    * - channel.lag_pct (no limit)
      - 0.11
-     - 0.21
-     - 0.13
-     - 0.10
+     - 0.19
+     - 0.11
+     - 0.09
