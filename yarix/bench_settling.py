@@ -12,13 +12,7 @@ def figures(record, gate_high):
     edges = records.rising_edges(time, record["v(tx)"], gate_high / 2)
     if edges.size != 1:
         raise records.RecordError(f"{edges.size} transfer pulses, not one")
-    result = {}
-    for port in "ab":
-        output = record[f"v(out{port})"]
-        result[f"t_settle_{port}_us"] = settling.settle_time(time, output, edges[0]) * 1e6
-        result[f"step_{port}_v"] = float(output[-1] - records.value_at(time, output, edges[0]))
-    result["t_settle_us"] = max(result["t_settle_a_us"], result["t_settle_b_us"])
-    return result
+    return settling.port_settling(record, edges[0])
 
 
 def main():

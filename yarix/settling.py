@@ -33,3 +33,14 @@ def settle_time(time, signal, start, tolerance=1e-3, final=None):
     v0, v1 = values[last], values[last + 1]
     fraction = (v0 - edge) / (v0 - v1) if v0 != v1 else 0.0
     return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
+
+
+def port_settling(record, start, tolerance=1e-3):
+    """Settling of both ports from one start, and the slower of the two in us."""
+    result = {}
+    for port in "ab":
+        time, output = record["time"], record[f"v(out{port})"]
+        result[f"t_settle_{port}_us"] = settle_time(time, output, start, tolerance) * 1e6
+        result[f"step_{port}_v"] = float(output[-1] - np.interp(start, time, output))
+    result["t_settle_us"] = max(result["t_settle_a_us"], result["t_settle_b_us"])
+    return result
