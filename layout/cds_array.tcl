@@ -62,8 +62,10 @@ set switches {
 }
 
 # Bus lines below the array, top first; a pair is split at the centre line
+# Each bridge line runs between two shield lines on vss, so both bridges
+# see the same neighbours and neither sees a column line.
 set buses {
-    vss vref bridgea bridgeb cola colb outa outb
+    vss vref shield bridgea shield bridgeb shield cola colb outa outb
     bit5a bit5b bit4a bit4b bit3a bit3b bit2a bit2b bit1a bit1b bit0a bit0b
     vdda az azb
     {ta5 tb5} {ta5b tb5b} {ta4 tb4} {ta4b tb4b} {ta3 tb3} {ta3b tb3b}
@@ -79,12 +81,13 @@ set top_centre -0.73
 # metal2, so the kit's 1.34 um spacing from metal3 to a MiM cap and its
 # 0.4 um spacing to wide metal3 apply to them. Each column channel is
 # sized for the widest column.
-set row_pitch 7.6
+set row_pitch 8.4
 set track_pitch 0.8
 set track_width 0.4
 set track_gap_plate 3.95
 set track_gap_capm 4.7
-set centre_gap 3.8
+set track_gap_sum 7.2
+set centre_gap 9.4
 set spine_x 1.5
 set bus_pitch 0.8
 set device_pitch 5.4
@@ -147,6 +150,15 @@ proc unit_nets {code} {
     return [list [string map [list % $top_port] $top] [string map [list % $bottom_port] $bottom]]
 }
 
+# Whether a summing top plate meets a foreign net in the unit beside it
+proc exposed {nets others} {
+    if {![regexp {^sum([ab])$} [lindex $nets 0] -> port]} {return 0}
+    foreach net $others {
+        if {$net ni [list vss sum$port col$port out$port]} {return 1}
+    }
+    return 0
+}
+
 # Same net in the other port
 proc mirrored {net} {
     if {[regexp {^(sum|col|out|bridge|bit[0-5])([ab])$} $net -> stem port]} {
@@ -187,12 +199,16 @@ proc place_device {name type width x y} {
 }
 
 # Centre of a row track slot in the channel above a row
-# Both slots keep 0.4 um from the metal4 contact strips of the units.
+# The outer slots keep 0.4 um from the metal4 contact strips of the units.
 proc slot_y {top_y slot} {
     global row_pitch
-    set above [expr {$top_y + $row_pitch}]
-    if {$slot eq "upper"} {return [expr {$above - 3.29}]}
-    return [expr {$above - 4.19}]
+    set upper [expr {$top_y + $row_pitch - 3.29}]
+    set lower [expr {$top_y + 3.41}]
+    switch $slot {
+        upper {return $upper}
+        lower {return $lower}
+        middle {return [expr {($upper + $lower) / 2.0}]}
+    }
 }
 
 # Whether a row track reaches over a column
@@ -241,7 +257,7 @@ proc route_device {name type width x side nets line_y y_base} {
 
 proc cds_array_draw {} {
     global placement switches buses unit_half top_centre
-    global row_pitch track_pitch track_width track_gap_plate track_gap_capm centre_gap
+    global row_pitch track_pitch track_width track_gap_plate track_gap_capm track_gap_sum centre_gap
     global spine_x bus_pitch device_pitch switch_inner array_pins loose_ends
 
     lassign $unit_half hx hy
@@ -282,14 +298,26 @@ proc cds_array_draw {} {
         set widest [expr {max($widest, [llength $column_nets($column)])}]
     }
     set channel [expr {$widest * $track_pitch - ($track_pitch - $track_width)}]
-    set column_pitch [expr {$track_gap_plate + $channel + $track_gap_capm}]
 
     # Column centres and orientation
     # Left-half units keep the generator's orientation, with the
     # bottom-plate contact towards their channel; right-half units flip.
+    # The centre gap keeps every bank track 8 um, the extractor's side
+    # halo, from the summing spines. A channel that carries bit or bridge
+    # tracks keeps a wider gap to a column of summing units, because the
+    # bottom-plate jumpers that end in it couple into the summing plates
+    # next to them.
     set inner_x [expr {-($centre_gap + $channel + $track_gap_plate)}]
-    for {set column 0} {$column < $half_columns} {incr column} {
-        set x [expr {$inner_x - ($half_columns - 1 - $column) * $column_pitch}]
+    set x $inner_x
+    for {set column [expr {$half_columns - 1}]} {$column >= 0} {incr column -1} {
+        if {$column < $half_columns - 1} {
+            set gap $track_gap_capm
+            set next [expr {$column + 1}]
+            set summing [lsearch -all -inline -regexp [lmap row $rows {lindex [unit_nets [lindex $row $next]] 0}] {^sum}]
+            set banked [lsearch -all -inline -regexp $column_nets($column) {^(bit|bridge)}]
+            if {[llength $summing] && [llength $banked]} {set gap $track_gap_sum}
+            set x [expr {$x - ($track_gap_plate + $channel + $gap)}]
+        }
         set mirror [expr {$column_count - 1 - $column}]
         set column_x($column) $x
         set column_x($mirror) [expr {-$x}]
@@ -321,10 +349,15 @@ proc cds_array_draw {} {
     # Bus lines
     set bus_top [expr {$row_y([expr {$row_count - 1}]) - $hy - 2.0}]
     set line_y [dict create]
+    set shield_y [list]
     set index 0
     foreach pair $buses {
         set y [expr {$bus_top - $index * $bus_pitch}]
-        foreach net $pair {dict set line_y $net $y}
+        if {$pair eq "shield"} {
+            lappend shield_y $y
+        } else {
+            foreach net $pair {dict set line_y $net $y}
+        }
         incr index
     }
     set bus_bottom [expr {$bus_top - ($index - 1) * $bus_pitch}]
@@ -340,11 +373,7 @@ proc cds_array_draw {} {
             place_unit C${row}_$column $x $y $flip
             lassign [unit_nets $code] top bottom
 
-            set track_x $track($column,$bottom)
-            set via_x [expr {$x + $flip * 2.3}]
-            via v2 $via_x $y
-            hwire metal2 $y $via_x $track_x 0.48
-            via v2 $track_x $y
+            lappend jumpers $column [expr {$x + $flip * 2.3}] $y $bottom
             lappend track_taps($column,$bottom) $y
 
             if {$top eq $bottom} {
@@ -356,16 +385,6 @@ proc cds_array_draw {} {
         }
     }
     puts "cds_array: units placed"
-
-    # Draw the column tracks down to their bus lines
-    # Bottom plates run down the columns on metal3 and top plates along the
-    # rows on metal4, so the two meet only at right angles.
-    foreach key [array names track_taps] {
-        lassign [split $key ,] column net
-        set top_y [expr {[tcl::mathfunc::max {*}$track_taps($key)] + 0.24}]
-        vwire metal3 $track($column,$net) $top_y [expr {[dict get $line_y $net] - 0.24}] $track_width
-        via v2 $track($column,$net) [dict get $line_y $net]
-    }
 
     # Sort the top plates onto the row tracks
     # A unit reaches the sum track above its row or the bridge track below.
@@ -451,6 +470,7 @@ proc cds_array_draw {} {
             set y $upper
         }
         set sum_top [expr {max($sum_top, $y + 0.26)}]
+        lappend sum_spans $row [expr {min($outer_x, $spine)}] [expr {max($outer_x, $spine)}]
     }
 
     # Draw the bridge tracks out to the spines at the sides
@@ -470,6 +490,7 @@ proc cds_array_draw {} {
         set spine [expr {-$sign * ($own ? $spine_inner : $spine_outer)}]
         hwire metal4 $y $inner_end $spine 0.5
         via v3 $spine $y
+        lappend bridge_spans [expr {$row + 1}] [expr {min($inner_end, $spine)}] [expr {max($inner_end, $spine)}]
     }
     foreach side {-1 1} {
         foreach spine [list $spine_inner $spine_outer] net [list bridgea bridgeb] {
@@ -480,11 +501,178 @@ proc cds_array_draw {} {
             via v2 $x $bottom_y
         }
     }
+
+    # Find the channels that need a sheet
+    # A channel gets one where a summing track crosses it or where it faces
+    # a column of summing units.
+    for {set column 0} {$column < $column_count} {incr column} {
+        set xs [lmap net $column_nets($column) {set track($column,$net)}]
+        set channel_low($column) [expr {[tcl::mathfunc::min {*}$xs] - $track_width / 2.0}]
+        set channel_high($column) [expr {[tcl::mathfunc::max {*}$xs] + $track_width / 2.0}]
+        if {"vss" ni $column_nets($column)} {error "cds_array: column $column has no vss track"}
+        set sheet($column) 0
+        set facing [expr {$column < $half_columns ? $column + 1 : $column - 1}]
+        foreach row $rows {
+            if {[string match sum* [lindex [unit_nets [lindex $row $facing]] 0]]} {set sheet($column) 1}
+        }
+    }
+    foreach {row low high} $sum_spans {
+        for {set column 0} {$column < $column_count} {incr column} {
+            if {$low < $channel_high($column) && $high > $channel_low($column)} {set sheet($column) 1}
+        }
+    }
+
+    # Shield the bottom-plate wiring under sheets
+    # In a sheet channel the tracks run on metal2 and the jumpers on
+    # metal1, under a metal3 sheet on vss that spans the channel from the
+    # top row to the bottom row, so no summing metal above sees them. Below
+    # the sheet the tracks step up to metal3 to cross the bus lines.
+    set sheet_top [expr {$row_y(0) + 0.5}]
+    set sheet_bottom [expr {$row_y([expr {$row_count - 1}]) - 1.0}]
+    set rise_y [expr {$sheet_bottom - 0.8}]
+    for {set column 0} {$column < $column_count} {incr column} {
+        if {$sheet($column)} {
+            rect metal3 $channel_low($column) $sheet_bottom $channel_high($column) $sheet_top
+        }
+    }
+    foreach {column via_x y net} $jumpers {
+        set track_x $track($column,$net)
+        if {!$sheet($column)} {
+            via v2 $via_x $y
+            hwire metal2 $y $via_x $track_x 0.48
+            via v2 $track_x $y
+        } else {
+            via_stack $via_x $y 1 3
+            hwire metal1 $y $via_x $track_x 0.46
+            via_stack $track_x $y 1 [expr {$net eq "vss" ? 3 : 2}]
+        }
+    }
+
+    # Draw the column tracks down to their bus lines
+    # Bottom plates run down the columns on metal3, or metal2 under a
+    # sheet, and top plates along the rows on metal4, so the two meet only
+    # at right angles.
+    foreach key [array names track_taps] {
+        lassign [split $key ,] column net
+        set x $track($column,$net)
+        set y [expr {[tcl::mathfunc::max {*}$track_taps($key)] + 0.24}]
+        if {$sheet($column)} {
+            if {$net eq "vss"} {
+                set y $sheet_bottom
+            } else {
+                vwire metal2 $x $y $rise_y $track_width
+                via v2 $x $rise_y
+                set y $rise_y
+            }
+        }
+        vwire metal3 $x $y [expr {[dict get $line_y $net] - 0.24}] $track_width
+        via v2 $x [dict get $line_y $net]
+    }
+
+    # Shield the summing metal4 along the row channels
+    # A vss track runs in the middle slot of a channel wherever a summing
+    # track shares the channel with a bridge track, 3 um past the shared
+    # length, and across every column where a summing unit faces a unit
+    # with other nets over the channel. Under the latter a metal3 strip on
+    # vss runs along the same line, 1.4 um from both MiM caps, from the vss
+    # track beside the column to the column's own channel, because a
+    # metal4 edge and a metal3 edge each need a shield of their own layer.
+    # Stubs that cross the middle slot and the centre steps cut the track.
+    for {set row 1} {$row < $row_count} {incr row} {
+        set above [expr {$row - 1}]
+        set y [slot_y $row_y($row) middle]
+        set spans [list]
+        set ties [list]
+        for {set column 0} {$column < $column_count} {incr column} {
+            if {$sheet($column)} {
+                lappend ties [expr {($channel_low($column) + $channel_high($column)) / 2.0}]
+            }
+        }
+        foreach {sum_row sum_low sum_high} $sum_spans {
+            foreach {bridge_row bridge_low bridge_high} $bridge_spans {
+                if {$sum_row != $row || $bridge_row != $row} continue
+                set low [expr {max($sum_low, $bridge_low) - 3.0}]
+                set high [expr {min($sum_high, $bridge_high) + 3.0}]
+                if {$high - $low > 6.0} {lappend spans [list $low $high]}
+            }
+        }
+        for {set column 1} {$column < $column_count - 1} {incr column} {
+            set upper_nets [unit_nets [lindex $rows $above $column]]
+            set lower_nets [unit_nets [lindex $rows $row $column]]
+            if {![exposed $upper_nets $lower_nets] && ![exposed $lower_nets $upper_nets]} continue
+            set reach [expr {$sheet($column) ? -0.2 : 0.3}]
+            if {$column < $half_columns} {
+                set from $track([expr {$column - 1}],vss)
+                set to [expr {$channel_low($column) - $reach}]
+            } else {
+                set from $track([expr {$column + 1}],vss)
+                set to [expr {$channel_high($column) + $reach}]
+            }
+            hwire metal3 $y $from $to 0.52
+            lappend spans [list [expr {min($from, $to)}] [expr {max($from, $to)}]]
+            lappend ties [expr {$column_x($column) + $column_flip($column) * 1.5}]
+        }
+        if {![llength $spans]} continue
+
+        # Merge the spans and cut them
+        set merged [list]
+        foreach span [lsort -real -index 0 $spans] {
+            lassign $span low high
+            if {[llength $merged] && $low <= [lindex $merged end 1] + 1.0} {
+                lset merged end 1 [expr {max([lindex $merged end 1], $high)}]
+            } else {
+                lappend merged [list $low $high]
+            }
+        }
+        set cuts [list -4.0 4.0]
+        foreach {column stub_row track_y end} $stubs {
+            set ends [list $row_y($stub_row) [expr {$track_y + $end}]]
+            if {$y > [tcl::mathfunc::min {*}$ends] && $y < [tcl::mathfunc::max {*}$ends]} {
+                set stub_x [expr {$column_x($column) + $column_flip($column) * $top_centre}]
+                lappend cuts [expr {$stub_x - 0.8}] [expr {$stub_x + 0.8}]
+            }
+        }
+        set pieces $merged
+        foreach {cut_low cut_high} $cuts {
+            set kept [list]
+            foreach piece $pieces {
+                lassign $piece piece_low piece_high
+                if {$cut_high <= $piece_low || $cut_low >= $piece_high} {
+                    lappend kept $piece
+                    continue
+                }
+                if {$cut_low > $piece_low} {lappend kept [list $piece_low $cut_low]}
+                if {$cut_high < $piece_high} {lappend kept [list $cut_high $piece_high]}
+            }
+            set pieces $kept
+        }
+
+        # Draw the pieces and tie each to the vss metal3 below
+        foreach piece $pieces {
+            lassign $piece piece_low piece_high
+            if {$piece_high - $piece_low < 1.0} continue
+            set tied 0
+            foreach x $ties {
+                if {$x > $piece_low + 0.3 && $x < $piece_high - 0.3} {
+                    via v3 $x $y
+                    set tied 1
+                }
+            }
+            if {!$tied} {error "cds_array: middle shield at row $row has no vss below it"}
+            hwire metal4 $y $piece_low $piece_high 0.4
+        }
+    }
     puts "cds_array: plates routed"
 
     # Draw the bus lines
+    set index 0
     foreach pair $buses {
-        set y [dict get $line_y [lindex $pair 0]]
+        set y [expr {$bus_top - $index * $bus_pitch}]
+        incr index
+        if {$pair eq "shield"} {
+            hwire metal2 $y $edge_x [expr {-$edge_x}] 0.4
+            continue
+        }
         if {[llength $pair] == 1} {
             hwire metal2 $y $edge_x [expr {-$edge_x}] 0.4
             dict set array_pins $pair [list metal2 [expr {$edge_x + 0.3}] $y]
@@ -497,6 +685,15 @@ proc cds_array_draw {} {
     }
     foreach net {colb outb} {
         dict set array_pins $net [list metal2 [expr {-$edge_x - 0.3}] [dict get $line_y $net]]
+    }
+
+    # Shield the summing spines from the bus lines
+    # A metal3 plate on vss lies under both spines across the bus and ties
+    # the shield lines to the vss line.
+    set plate_x [expr {$centre_gap - 0.5}]
+    rect metal3 [expr {-$plate_x}] [expr {$bus_top + 0.6}] $plate_x [expr {$bus_bottom - 0.6}]
+    foreach y [concat [dict get $line_y vss] $shield_y] {
+        via v2 0 $y
     }
 
     # Place the switches below the bus, NMOS above PMOS
