@@ -361,7 +361,7 @@ proc cds_array_draw {} {
         incr index
     }
     set bus_bottom [expr {$bus_top - ($index - 1) * $bus_pitch}]
-    set edge_x [expr {$column_x(0) - 7.0}]
+    set edge_x [expr {$column_x(0) - 7.8}]
 
     # Place the units and tie each bottom plate to its column track
     for {set row 0} {$row < $row_count} {incr row} {
@@ -474,8 +474,11 @@ proc cds_array_draw {} {
     }
 
     # Draw the bridge tracks out to the spines at the sides
+    # A vss line on metal3 runs between the two spines of each side, so the
+    # bridges of the two ports do not couple along them.
     set spine_inner [expr {$column_x(0) - $hx - 1.54}]
-    set spine_outer [expr {$spine_inner - 1.2}]
+    set spine_outer [expr {$spine_inner - 2.0}]
+    set spine_shield [expr {$spine_inner - 1.0}]
     set bridge_top -1e9
     foreach key [array names taps bridge,*] {
         lassign [split $key ,] kind row side
@@ -500,6 +503,9 @@ proc cds_array_draw {} {
             vwire metal3 $x $bridge_top [expr {$bottom_y - 0.24}] 0.8
             via v2 $x $bottom_y
         }
+        set x [expr {-$side * $spine_shield}]
+        vwire metal3 $x $bridge_top [expr {[dict get $line_y vss] - 0.24}] 0.4
+        via v2 $x [dict get $line_y vss]
     }
 
     # Find the channels that need a sheet
@@ -524,16 +530,29 @@ proc cds_array_draw {} {
 
     # Shield the bottom-plate wiring under sheets
     # In a sheet channel the tracks run on metal2 and the jumpers on
-    # metal1, under a metal3 sheet on vss that spans the channel from the
-    # top row to the bottom row, so no summing metal above sees them. Below
-    # the sheet the tracks step up to metal3 to cross the bus lines.
+    # metal1, under a metal3 sheet on vss that runs from the top row to the
+    # bottom row, so no summing metal above sees them. The sheet reaches
+    # from the channel to 1.4 um from the MiM caps of the column it faces,
+    # or into the centre gap up to 0.4 um from the summing dips. Below the
+    # sheet the tracks step up to metal3 to cross the bus lines.
     set sheet_top [expr {$row_y(0) + 0.5}]
     set sheet_bottom [expr {$row_y([expr {$row_count - 1}]) - 1.0}]
     set rise_y [expr {$sheet_bottom - 0.8}]
+    set dip_clear 3.7
     for {set column 0} {$column < $column_count} {incr column} {
-        if {$sheet($column)} {
-            rect metal3 $channel_low($column) $sheet_bottom $channel_high($column) $sheet_top
+        if {!$sheet($column)} continue
+        set low $channel_low($column)
+        set high $channel_high($column)
+        if {$column == $half_columns - 1} {
+            set high [expr {-$dip_clear}]
+        } elseif {$column == $half_columns} {
+            set low $dip_clear
+        } elseif {$column < $half_columns} {
+            set high [expr {$column_x([expr {$column + 1}]) + $top_centre - 3.9}]
+        } else {
+            set low [expr {$column_x([expr {$column - 1}]) - $top_centre + 3.9}]
         }
+        rect metal3 $low $sheet_bottom $high $sheet_top
     }
     foreach {column via_x y net} $jumpers {
         set track_x $track($column,$net)
@@ -569,8 +588,10 @@ proc cds_array_draw {} {
         via v2 $x [dict get $line_y $net]
     }
 
-    # Shield the summing metal4 along the row channels
-    # A vss track runs in the middle slot of a channel wherever a summing
+    # Shield the summing and bridge metal4 along the row channels
+    # A vss track runs in the middle slot of a channel along every bridge
+    # track, so the bridge of one port does not couple into the units of
+    # the other port across the channel. It also runs wherever a summing
     # track shares the channel with a bridge track, 3 um past the shared
     # length, and across every column where a summing unit faces a unit
     # with other nets over the channel. Under the latter a metal3 strip on
@@ -586,7 +607,13 @@ proc cds_array_draw {} {
         for {set column 0} {$column < $column_count} {incr column} {
             if {$sheet($column)} {
                 lappend ties [expr {($channel_low($column) + $channel_high($column)) / 2.0}]
+            } else {
+                lappend ties $track($column,vss)
             }
+        }
+        lappend ties $spine_shield [expr {-$spine_shield}]
+        foreach {bridge_row bridge_low bridge_high} $bridge_spans {
+            if {$bridge_row == $row} {lappend spans [list $bridge_low $bridge_high]}
         }
         foreach {sum_row sum_low sum_high} $sum_spans {
             foreach {bridge_row bridge_low bridge_high} $bridge_spans {
@@ -688,10 +715,11 @@ proc cds_array_draw {} {
     }
 
     # Shield the summing spines from the bus lines
-    # A metal3 plate on vss lies under both spines across the bus and ties
-    # the shield lines to the vss line.
+    # A metal3 plate on vss lies under both spines across the bus, joins
+    # the centre sheets above it and ties the shield lines to the vss line.
     set plate_x [expr {$centre_gap - 0.5}]
     rect metal3 [expr {-$plate_x}] [expr {$bus_top + 0.6}] $plate_x [expr {$bus_bottom - 0.6}]
+    rect metal3 [expr {-$dip_clear - 1.0}] [expr {$bus_top + 0.6}] [expr {$dip_clear + 1.0}] [expr {$sheet_bottom + 0.5}]
     foreach y [concat [dict get $line_y vss] $shield_y] {
         via v2 0 $y
     }
