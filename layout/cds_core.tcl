@@ -103,7 +103,8 @@ foreach port {a b} {
 
 # Draw the level lines
 # Port lines end at the summing spine or at the port's own lane; shared
-# lines join both OTAs and carry a lane of their own on port A's side.
+# lines join both OTAs and carry a lane of their own on each side, so the
+# two summing spines and output lanes see the same neighbours.
 foreach net $levels {
     set y $level_y($net)
     if {$net eq "sum" || $net eq "out"} {
@@ -126,10 +127,12 @@ foreach net $levels {
     set left [tcl::mathfunc::min {*}$xs]
     set right [tcl::mathfunc::max {*}$xs]
     if {[dict exists $lanes $net]} {
-        set lane [expr {-[dict get $lanes $net]}]
-        via_stack $lane $y 1 4
-        vwire metal1 $lane $y [dict get $array_line_y $net] 0.3
-        via v1 $lane [dict get $array_line_y $net]
+        foreach sign {-1 1} {
+            set lane [expr {$sign * [dict get $lanes $net]}]
+            via_stack $lane $y 1 4
+            vwire metal1 $lane $y [dict get $array_line_y $net] 0.3
+            via v1 $lane [dict get $array_line_y $net]
+        }
     }
     hwire metal4 $y [expr {$left - 0.5}] $right 0.5
     set level_end($net) [expr {$left - 0.5}]
