@@ -603,6 +603,7 @@ proc cds_array_draw {} {
         set above [expr {$row - 1}]
         set y [slot_y $row_y($row) middle]
         set spans [list]
+        set strips [list]
         set ties [list]
         for {set column 0} {$column < $column_count} {incr column} {
             if {$sheet($column)} {
@@ -637,6 +638,7 @@ proc cds_array_draw {} {
             }
             hwire metal3 $y $from $to 0.52
             lappend spans [list [expr {min($from, $to)}] [expr {max($from, $to)}]]
+            lappend strips [expr {min($from, $to)}] [expr {max($from, $to)}]
             lappend ties [expr {$column_x($column) + $column_flip($column) * 1.5}]
         }
         if {![llength $spans]} continue
@@ -682,6 +684,14 @@ proc cds_array_draw {} {
             foreach x $ties {
                 if {$x > $piece_low + 0.3 && $x < $piece_high - 0.3} {
                     via v3 $x $y
+                    set tied 1
+                }
+            }
+            foreach {strip_low strip_high} $strips {
+                set low [expr {max($piece_low, $strip_low)}]
+                set high [expr {min($piece_high, $strip_high)}]
+                if {!$tied && $high - $low >= 1.2} {
+                    via v3 [expr {($low + $high) / 2.0}] $y
                     set tied 1
                 }
             }
