@@ -98,6 +98,35 @@ were moved past the last PMOS, where one had landed 0.4 um from a terminal wire.
 OTA was drawn was in microns, most likely because of the top script's own snap setting. The top
 script now sets internal units and snap after each draw.
 
+**Port A's bank coupled into both summing nodes.** On the extracted core at tt, moving port A's
+code from 32 to 31 moved port A's step by only -0.018% and port B's step, at a fixed code, by
++0.098%. The metal4 summing tracks crossed the metal3 bit and column tracks (about 0.1 fF a
+crossing), a summing track and the other port's bridge track shared a channel 0.4 um apart
+(3.2 fF), the bridge bus lines lay beside vref and cola on one bridge only (26.5 fF and 19.5 fF),
+and the two bridges shared 65 fF along their spines and across the rows. Magic extracts edge
+coupling out to 8 um, and a metal4 edge and a metal3 edge are each stopped only by a shield on
+their own layer. Channels that a summing track crosses or faces now carry their tracks on metal2
+and their jumpers on metal1 under a metal3 sheet on vss. A vss track in a new middle slot of each
+row channel, over a metal3 strip where a summing unit faces other nets, follows every bridge
+track and separates the summing units from the rows beside them. The centre gap keeps the
+channels 8 um from the summing spines, a metal3 plate covers the bus under the spines, and vss
+lines flank the bridge bus lines and run between the bridge spines. No bit, bridge or column
+line now has more than 0.05 fF to a summing node other than through its own units, the bridges
+share 2.6 fF, and port B's step moves by at most 0.01% for port A's codes 31, 56 and 7. The summing
+nodes carry 86 fF to vss instead of 27 fF and the bridges 223 fF instead of 66 fF, which moved
+the settling time at tt from 1.047 us to 1.073 us.
+
+**The two ports' output-to-summing wiring differed by 0.13 fF.** With the bank coupling gone,
+port B's step at equal codes read 0.028% below port A's. The vref, vdda and vss lanes from the
+level lines ran on port A's side only, so port B's output lane beside its summing spine had
+no neighbours to screen it. Each shared level line now has a lane on both sides, and both
+ports read 28.715 fF.
+
+**Metal3 spacing at the foot of the sheets.** The via pads where the tracks step up to metal3
+sat 0.36 um below a sheet wider than 3 um, which needs 0.4 um. The step moved to 0.8 um below the
+sheet. A later metal3 fill under the centre touched the sheets at one corner only, which failed
+width and spacing, so it now overlaps them by 1 um.
+
 ## Benches
 
 **The channel bench's initial conditions missed the bridge nodes.** After the capacitor network
