@@ -10,11 +10,11 @@ Xota vref sum drive vbn vbnc vbp vbpc vdda vss ota_fc
 Xnet col out sum vref az azb t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b vdda vss cds_net
 * Wiring of the drawn core
 * From the extracted cds_core at tt (make layout, then signoff extract): the
-* summing node's 159 fF and the output's 154 fF, split by what they face.
-Cpar_sum sum vss 81f
-Cpar_sumcol sum col 48f
+* summing node's 197 fF and the output's 172 fF, split by what they face.
+Cpar_sum sum vss 122f
+Cpar_sumcol sum col 46f
 Cpar_sumout sum out 29f
-Cpar_out out vss 124f
+Cpar_out out vss 143f
 .ends
 
 * Next stage and comparator coupling path
