@@ -90,7 +90,8 @@ extracted core unless the row says otherwise.
        extracted wiring of the summing node and the output as loads.
      - ``signoff sim signoff/yarix.toml stability --corner tt``: 85.23 deg
        before the split and 85.23 deg after it, 85.80 deg with the schematic
-       wire loads dropped, and 86.24 deg with the extracted wiring.
+       wire loads dropped, and 86.25 deg with the extracted wiring of the
+       shielded core.
    * - C2
      - The fixed-seed mismatch runs start within 0.1% of a match, so the bank's
        span, the offset-free mean and CLIP had no transistor evidence.
@@ -160,39 +161,46 @@ measured at mid code, so it is the difference that the testbench made.
      - clip
    * - a_plus_2
      - 620 kOhm on colb
-     - 2.03 (A larger)
-     - 0.13
-     - 7
+     - 2.04 (A larger)
+     - 0.007
+     - 9
      - 0
    * - a_minus_2
      - 620 kOhm on cola
-     - 1.99 (A smaller)
-     - 0.03
-     - 56
+     - 2.00 (A smaller)
+     - 0.047
+     - 55
      - 0
    * - a_plus_6
      - 200 kOhm on colb
-     - 6.44 (A larger)
-     - 3.61
+     - 6.47 (A larger)
+     - 3.51
      - 0
      - 1
 
-Inside the span the search leaves at most 0.13%, against the specification's
+Inside the span the search leaves at most 0.05%, against the specification's
 0.5%. Beyond the span both registers end at code 0, the bank gives its full
-reach, and CLIP is asserted. The extracted bank step is about 0.082% (25 codes
-for 2.03%), below the schematic's 0.094%, because the bridge node carries about
-400 fF of wiring. The same cases on the schematic core ended at codes 10 and 54
-with 0.05% and 0.01% left. Note that track_err_pct in these runs (2.2% to 8.4%)
-carries the resistor's own nonlinearity over the read swing, so it is not a
-figure of the channel.
+reach, and CLIP is asserted. The extracted bank step is about 0.087% a code,
+below the schematic's 0.094%, because the bridge node carries about 400 fF of
+wiring and shields. The same cases on the schematic core ended at codes 10 and
+54 with 0.05% and 0.01% left. Note that track_err_pct in these runs (2.2% to
+8.3%) carries the resistor's own nonlinearity over the read swing, so it is not
+a figure of the channel.
 
-With identical ports the search on the extracted core ends at code 31, one code
-below the match, at every corner and crossing, and leaves 0.11%. Port B's step,
-at a fixed code 32, also moves by about 0.1% between the measurement at mid
-code and the one at the final code, so part of this is coupling from port A's
-bank into port B through the array's wiring (the two bridge nodes share 65 fF
-and the two bit-5 lines 114 fF). Its cause is not fully found. It stays inside
-the trim budget's rounding and quantization lines.
+On the first drawn core the same runs left 0.13% at +2%, and port B's step,
+at its fixed code 32, moved by up to 0.17% with port A's code. Port A's bridge
+and bit lines reached both summing nodes through up to 3.2 fF of wiring, so
+the bank was not monotonic at its major transition (doc/failures.md). The
+summing nodes are now shielded, and port B moves by under 0.01% for any code
+of port A.
+
+With identical ports the search ends at code 31 at every corner and leaves
+about 0.09%. This is the bank's quantization, not a fault of the search. The
+ports match at about code 31.99, the comparator's offset is near zero in a
+nominal run, and both registers then end at 31, the last code at which port A
+is still the smaller. The rounded mean can only place the match inside that
+one-code bracket, so up to one code (0.087%) is left. The trim budget carries
+this as its quantization and rounding lines (0.1% together).
 
 Crossings of the specification's ranges
 ---------------------------------------
@@ -238,7 +246,7 @@ You run them with ``make crossings``, which calls::
 The core is extracted in every bench but stability, which runs ota_fc and
 cds_net as schematics with the extracted wiring as loads. The channel runs are
 nominal, without mismatch samples, and the search ends at code 31 with CLIP low
-at every crossing. Every figure meets its row. The same runs made earlier on
+at every crossing. The figures are from the shielded core. Every figure meets its row. The same runs made earlier on
 the schematic core, before it was drawn, also met every row.
 
 .. list-table::
@@ -256,35 +264,35 @@ the schematic core, before it was drawn, also met every row.
      - 0.851
      - 0.910
    * - linearity.inl_pct (at most 2)
-     - 0.088
-     - 0.067
-     - 0.089
-     - 0.039
+     - 0.084
+     - 0.063
+     - 0.084
+     - 0.036
    * - settling.t_settle_us (at most 2)
-     - 0.99
-     - 1.12
-     - 0.87
-     - 1.34
+     - 1.02
+     - 1.15
+     - 0.89
+     - 1.37
    * - noise.vn_in_diff_uv (at most 700, 450 stretch)
      - 261
      - 344
      - 292
      - 302
    * - stability.pm_deg (at least 60)
-     - 88.5
-     - 85.1
+     - 88.4
+     - 85.2
      - 86.2
      - 87.0
    * - channel.track_err_pct (at most 3)
      - 1.02
-     - 0.91
+     - 0.90
      - 1.02
-     - 0.71
+     - 0.72
    * - channel.mismatch_after_pct (at most 0.5)
-     - 0.11
-     - 0.11
-     - 0.11
-     - 0.11
+     - 0.094
+     - 0.094
+     - 0.094
+     - 0.094
    * - channel.p_pair_uw (400 at tt only)
      - 219
      - 207

@@ -72,7 +72,7 @@ log.
 ## Running it
 
 You need the tools of this machine's image (ngspice 45 with d_cosim, Verilator, Icarus Verilog,
-the sky130A PDK under `$PDK_ROOT`) and the sign-off command `signoff`, which is installed
+Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`) and the sign-off command `signoff`, which is installed
 separately and which this project does not contain. Only a `signoff run` that ends in
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending
 list in `signoff/pending`.
@@ -85,8 +85,11 @@ and pass the measurement tests with
 
     python3 -m pip install scipy pytest matplotlib && make test
 
-`make sim BENCH=linearity CORNER=slow` runs any one bench at one corner, and `make signoff`
-runs the whole sign-off, as CI does in `.ci/run`.
+`make layout` draws the core into build/layout/cds_core.gds, and every bench that holds
+cds_core simulates its extracted netlist. `make sim BENCH=linearity CORNER=slow` runs any one
+bench at one corner, and `make signoff` runs the whole sign-off of both configurations,
+signoff/yarix.toml for the channel and signoff/core.toml for the drawn core, as CI does in
+`.ci/run`.
 
 Two longer runs stay outside CI, and their results are in doc/design_review.rst.
 `make trim-range` runs the whole channel at tt three times with a port gain difference made in
@@ -100,8 +103,9 @@ signoff/trim/ and signoff/crossings/, where `.ci/run` does not look.
 |---|---|
 | cells/ | one subcircuit a block, and channel.spice, the whole IP |
 | benches/ | ngspice decks, one a bench, and the bench-only photodiode model |
+| layout/ | the Magic script that draws the core, with its array and OTA |
 | logic/ | the controller and its d_cosim wrapper |
 | yarix/ | measurements in Python, and each bench's post-processing |
-| tests/ | tests of the measurements |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design failures |
+| tests/ | tests of the measurements, and in tests/cases/ the planted faults |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | the design review, the design failures and the core's layout plot with its script |
