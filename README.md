@@ -39,41 +39,56 @@ majority of three comparisons, and CLIP is raised when either register ends at c
 
 ## Results
 
-Every figure below is from the `signoff run` in `.ci/run` on commit feb1ca1, whose cells and
-decks are the ones here. All of them come from the schematic netlists, with junction areas and
-estimated wire loads, because no layout is extracted yet. Rows whose parts are not built yet are listed in `signoff/pending`.
+Every figure below is from `.ci/run` on commit 780bf75, in a fresh clone, whose cells,
+layout and decks are the ones here. The CDS core is drawn and extracted in every bench that
+holds it. The other blocks are schematic netlists with junction areas and estimated wire loads,
+which is why the sign-off labels these rows "on the schematic". The stability bench runs
+ota_fc and cds_net as schematics, with the extracted wiring of the summing node and the output
+as loads, because its probe must sit between the two cells. Rows whose parts are not built yet
+are listed in `signoff/pending`.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| linear_range, FD swing covered (V) | at least 0.8 | 0.876 | 0.844 | 0.907 | schematic, linearity |
-| inl, worse port (% FS) | at most 2 | 0.056 | 0.080 | 0.033 | schematic, linearity |
-| read_noise, differential at FD (uV rms) | at most 700 (450 stretch) | 302 | 268 | 349 | schematic, noise (.noise estimate) |
-| settling to 0.1%, slower port (us) | at most 2 | 0.93 | 0.90 | 1.00 | schematic, settling |
-| stability, phase margin (deg) | at least 60 | 85.2 | 87.8 | 83.6 | schematic, stability |
-| trim_mismatch, worst of 5 mismatch samples (%) | at most 0.5 | 0.041 | 0.072 | 0.043 | schematic, channel |
-| read_typical and read_corners, track_err_pct (% FS) | at most 3 | 1.05 | 1.59 | 0.68 | schematic, channel |
-| power of the pair (uW) | at most 400 | 236 | | | schematic, channel |
+| linear_range, FD swing covered (V) | at least 0.8 | 0.882 | 0.851 | 0.910 | extracted core, linearity |
+| inl, worse port (% FS) | at most 2 | 0.059 | 0.084 | 0.035 | extracted core, linearity |
+| read_noise, differential at FD (uV rms) | at most 700 (450 stretch) | 294 | 261 | 339 | extracted core, noise (.noise estimate) |
+| settling to 0.1%, slower port (us) | at most 2 | 1.07 | 1.02 | 1.17 | extracted core, settling |
+| core_settling, core alone (us) | at most 2 | 0.68 | 0.74 | 0.65 | extracted core, core (signoff/core.toml) |
+| stability, phase margin (deg) | at least 60 | 86.2 | 88.4 | 85.0 | schematic OTA and network with extracted wiring, stability |
+| trim_mismatch, worst of 5 mismatch samples (%) | at most 0.5 | 0.061 | 0.080 | 0.081 | extracted core, channel |
+| read_typical and read_corners, track_err_pct (% FS) | at most 3 | 0.86 | 1.02 | 0.70 | extracted core, channel |
+| power of the pair (uW) | at most 400 | 236 | | | extracted core, channel |
 | dynamic_range, model_agreement, ripple_rejection | | | | | model not built |
 | logic_bench, logic_bench_cases, logic_reset | | | | | logic bench not built |
 | flow_routed, flow_slack_slow, flow_slack_fast | | | | | flow not built |
 
-The channel bench trims the port mismatch that the fixed-seed mismatch samples draw. Before
-trim it ranged from 0.017% to 0.075% over the 15 samples, and the search ended at codes 31 to
-33 with CLIP low in every run. At the nominal corners the ports are identical, so the search
-ends at mid code 32.
+The drawn core measures 280.0 um x 213.9 um (59,891 um2, cds_core.area_um2), and its
+extracted wiring adds 4,464 fF (cds_core.wiring_fF, capacitance only). It passes DRC in the
+kit's KLayout deck and Magic's full rules and matches its schematic in LVS. doc/cds_core_layout.png
+shows it, drawn by doc/plot_layout.py from `make layout-png`.
 
-The noise estimate at tt splits as follows (differential at FD, uV rms): SF 69, column loads
-79, OTAs in hold through the CDS transfer 213, other devices 33, and the autozero release of
-each port 130 (kT/C of the summing node 65 and the OTA's sampled noise 112). The noise bench
+The channel bench trims the port mismatch that the fixed-seed mismatch samples draw. Before
+trim it ranged from 0.012% to 0.086% over the 15 samples, and the search ended at codes 31 and
+32 with CLIP low in every run. In the nominal runs the ports match near code 31.99 and the
+search ends at 31, which leaves 0.094%. That is the bank's one-code bracket, explained in
+doc/design_review.rst with the runs that take the search to codes 9, 55 and the end of the bank.
+After a full-scale read, the next dark read shows 0.09% of its step (lag_pct at tt).
+
+The noise estimate at tt splits as follows (differential at FD, uV rms): SF 62, column loads
+73, OTAs in hold through the CDS transfer 213, other devices 30, and the autozero release of
+each port 125 (kT/C of the summing node 65 and the OTA's sampled noise 106). The noise bench
 leaves out the reset transistors and autozero switches, which are open in a real hold, and any
 device whose kit model gives a negative or undefined density, and it names each one in its
-log.
+log. In the extracted core it finds the OTAs and the autozero switches by their nets.
+
+That run of `.ci/run` took 738 s on 8 cores. The longest channel run in it took 262 s, and the
+channel bench's time-out is 25 minutes.
 
 ## Running it
 
 You need the tools of this machine's image (ngspice 45 with d_cosim, Verilator, Icarus Verilog,
-Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`) and the sign-off command `signoff`, which is installed
-separately and which this project does not contain. Only a `signoff run` that ends in
+Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`) and the sign-off command
+`signoff`, which is installed separately and which this project does not contain. Only a `signoff run` that ends in
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending
 list in `signoff/pending`.
 
