@@ -1,0 +1,308 @@
+// Real-number model of the read-out channel
+
+`timescale 1ns / 1ps
+
+module channel_model #(
+    parameter real STEP_NS       = 10.0,
+    parameter real NOISE_STEP_NS = 100.0,
+    parameter int  LORENTZIANS   = 16
+) (
+    input  logic       pix_rst,
+    input  logic       tx,
+    input  logic       sel,
+    input  logic       az,
+    input  logic       crst,
+    input  logic       vpsel,
+    input  logic       swap,
+    input  logic       cmpclk,
+    input  logic [5:0] trima,
+    input  real        charge_a,
+    input  real        charge_b,
+    input  real        vpix_ripple,
+    output real        out_a,
+    output real        out_b,
+    output logic       cmp
+);
+
+    localparam int PORT_B_CODE = 32;
+
+    // Channel parameters, from block runs at one corner
+    real vref, vpix_step;
+    real c_fd_a, c_fd_b;
+    real gain_a, gain_b;
+    real trim_step_a, trim_step_b;
+    real offset_a, offset_b;
+    real vpix_reset_a, vpix_reset_b;
+    real vpix_hold_a, vpix_hold_b;
+    real tau_a, tau_b;
+    real slew_a, slew_b;
+    real release_a, release_b;
+    real lorentz_rms_a [0:LORENTZIANS-1];
+    real lorentz_rms_b [0:LORENTZIANS-1];
+    real lorentz_tau_a [0:LORENTZIANS-1];
+    real lorentz_tau_b [0:LORENTZIANS-1];
+    real cmp_coupling, cmp_offset, cmp_noise;
+    real noise_on;
+    integer seed;
+
+    // Load parameters as name and value pairs, # starts a comment
+    task automatic load(input string path);
+        integer file, count, index;
+        string line, name;
+        real value;
+        bit known;
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "channel_model: cannot open %s", path);
+        while (!$feof(file)) begin
+            line = "";
+            count = $fgets(line, file);
+            if (count == 0 || line.len() < 2 || line[0] == "#" || line[0] == "\n") continue;
+            name = "";
+            if ($sscanf(line, "%s %g", name, value) != 2)
+                $fatal(1, "channel_model: %s: unreadable line: %s", path, line);
+            known = 1'b1;
+            if      (name == "vref")         vref = value;
+            else if (name == "vpix_step")    vpix_step = value;
+            else if (name == "c_fd_a")       c_fd_a = value;
+            else if (name == "c_fd_b")       c_fd_b = value;
+            else if (name == "gain_a")       gain_a = value;
+            else if (name == "gain_b")       gain_b = value;
+            else if (name == "trim_step_a")  trim_step_a = value;
+            else if (name == "trim_step_b")  trim_step_b = value;
+            else if (name == "offset_a")     offset_a = value;
+            else if (name == "offset_b")     offset_b = value;
+            else if (name == "vpix_reset_a") vpix_reset_a = value;
+            else if (name == "vpix_reset_b") vpix_reset_b = value;
+            else if (name == "vpix_hold_a")  vpix_hold_a = value;
+            else if (name == "vpix_hold_b")  vpix_hold_b = value;
+            else if (name == "tau_a")        tau_a = value;
+            else if (name == "tau_b")        tau_b = value;
+            else if (name == "slew_a")       slew_a = value;
+            else if (name == "slew_b")       slew_b = value;
+            else if (name == "release_a")    release_a = value;
+            else if (name == "release_b")    release_b = value;
+            else if (name == "cmp_coupling") cmp_coupling = value;
+            else if (name == "cmp_offset")   cmp_offset = value;
+            else if (name == "cmp_noise")    cmp_noise = value;
+            else if (name == "noise_on")     noise_on = value;
+            else begin
+                known = 1'b0;
+                for (index = 0; index < LORENTZIANS; index++) begin
+                    if (name == $sformatf("lorentz_rms_a_%0d", index)) begin lorentz_rms_a[index] = value; known = 1'b1; end
+                    if (name == $sformatf("lorentz_rms_b_%0d", index)) begin lorentz_rms_b[index] = value; known = 1'b1; end
+                    if (name == $sformatf("lorentz_tau_a_%0d", index)) begin lorentz_tau_a[index] = value; known = 1'b1; end
+                    if (name == $sformatf("lorentz_tau_b_%0d", index)) begin lorentz_tau_b[index] = value; known = 1'b1; end
+                end
+            end
+            if (!known) $fatal(1, "channel_model: %s: unknown parameter %s", path, name);
+        end
+        $fclose(file);
+    endtask
+
+    // Refuse a parameter set that leaves a gain, time constant or capacitance unset
+    task automatic check;
+        if (!(c_fd_a > 0 && c_fd_b > 0 && gain_a > 0 && gain_b > 0 && tau_a > 0 && tau_b > 0
+              && slew_a > 0 && slew_b > 0 && cmp_coupling > 0 && vpix_step > 0))
+            $fatal(1, "channel_model: a gain, capacitance, time constant or slew rate is missing");
+    endtask
+
+    // Standard normal draw
+    function automatic real normal();
+        normal = $dist_normal(seed, 0, 1000000) / 1.0e6;
+    endfunction
+
+    initial begin
+        string path;
+        integer index;
+        vref = 0.8;
+        vpix_step = 0.4;
+        noise_on = 1.0;
+        cmp_offset = 0.0;
+        cmp_noise = 0.0;
+        release_a = 0.0;
+        release_b = 0.0;
+        offset_a = 0.0;
+        offset_b = 0.0;
+        trim_step_a = 0.0;
+        trim_step_b = 0.0;
+        for (index = 0; index < LORENTZIANS; index++) begin
+            lorentz_rms_a[index] = 0.0;
+            lorentz_rms_b[index] = 0.0;
+            lorentz_tau_a[index] = 1.0;
+            lorentz_tau_b[index] = 1.0;
+        end
+        if (!$value$plusargs("seed=%d", seed)) seed = 1;
+        if (!$value$plusargs("parameters=%s", path))
+            $fatal(1, "channel_model: give the parameter file as +parameters=FILE");
+        load(path);
+        check();
+    end
+
+    // VPIXEL, from the select switch and the bench's ripple
+    real vpix;
+    always @* vpix = (vpsel ? -vpix_step : 0.0) + vpix_ripple;
+
+    // Port gains at their trim codes
+    real gain_now_a, gain_now_b;
+    always @* begin
+        gain_now_a = gain_a * (1.0 + trim_step_a * (real'(trima) - PORT_B_CODE));
+        gain_now_b = gain_b;
+    end
+
+    // FD-referred input of each port
+    // While RST is high FD follows VPIXEL. Once it falls FD floats, and VPIXEL
+    // reaches the port only through the follower's drain and its overlap
+    // capacitances, as vpix_hold.
+    real fd_reset_a, fd_reset_b, vpix_released;
+    real lost_a, lost_b;
+    real input_a, input_b;
+    always @* begin
+        if (pix_rst) begin
+            input_a = vpix_reset_a * vpix;
+            input_b = vpix_reset_b * vpix;
+        end else begin
+            input_a = fd_reset_a + vpix_hold_a * (vpix - vpix_released) - lost_a;
+            input_b = fd_reset_b + vpix_hold_b * (vpix - vpix_released) - lost_b;
+        end
+    end
+
+    // Ideal port outputs while the amplifier holds
+    real stored_a, stored_b, target_a, target_b;
+    always @* begin
+        if (az) begin
+            target_a = vref + offset_a;
+            target_b = vref + offset_b;
+        end else begin
+            target_a = vref + offset_a + gain_now_a * (stored_a - input_a);
+            target_b = vref + offset_b + gain_now_b * (stored_b - input_b);
+        end
+    end
+
+    // Hold noise, each Lorentzian a first-order filtered white source
+    real state_a [0:LORENTZIANS-1];
+    real state_b [0:LORENTZIANS-1];
+    real noise_a, noise_b;
+
+    task automatic step_noise(input real interval);
+        integer index;
+        real decay;
+        noise_a = 0.0;
+        noise_b = 0.0;
+        for (index = 0; index < LORENTZIANS; index++) begin
+            decay = $exp(-interval / lorentz_tau_a[index]);
+            state_a[index] = decay * state_a[index] + lorentz_rms_a[index] * $sqrt(1.0 - decay * decay) * normal();
+            decay = $exp(-interval / lorentz_tau_b[index]);
+            state_b[index] = decay * state_b[index] + lorentz_rms_b[index] * $sqrt(1.0 - decay * decay) * normal();
+            noise_a += state_a[index];
+            noise_b += state_b[index];
+        end
+    endtask
+
+    // Slew, then first-order settling over one step
+    function automatic real settle(input real now, input real target, input real tau, input real slew);
+        real change, limit;
+        change = (target - now) * (1.0 - $exp(-STEP_NS * 1.0e-9 / tau));
+        limit = slew * STEP_NS * 1.0e-9;
+        if (change > limit) change = limit;
+        if (change < -limit) change = -limit;
+        settle = now + change;
+    endfunction
+
+    // Step the channel
+    // The gates are sampled once a step, as the circuit would see them, so the
+    // zero-width pulses that an RTL simulator can put on a register's output
+    // between two nonblocking assignments never count as edges.
+    real settled_a, settled_b, noise_stored_a, noise_stored_b, released_a, released_b;
+    real held_a, held_b;
+    logic was_rst, was_tx, was_az, was_crst, was_cmpclk;
+    integer steps;
+
+    initial begin
+        #0;
+        for (int index = 0; index < LORENTZIANS; index++) begin
+            state_a[index] = 0.0;
+            state_b[index] = 0.0;
+        end
+        step_noise(1.0e3);
+        settled_a = vref + offset_a;
+        settled_b = vref + offset_b;
+        stored_a = 0.0;
+        stored_b = 0.0;
+        noise_stored_a = 0.0;
+        noise_stored_b = 0.0;
+        released_a = 0.0;
+        released_b = 0.0;
+        fd_reset_a = 0.0;
+        fd_reset_b = 0.0;
+        vpix_released = 0.0;
+        lost_a = 0.0;
+        lost_b = 0.0;
+        held_a = vref;
+        held_b = vref;
+        {was_rst, was_tx, was_az, was_crst, was_cmpclk} = '1;
+        steps = 0;
+        forever begin
+            #(STEP_NS);
+            steps++;
+            if (steps % int'(NOISE_STEP_NS / STEP_NS) == 0) step_noise(NOISE_STEP_NS * 1.0e-9);
+
+            // Release FD from reset
+            if (was_rst && !pix_rst) begin
+                fd_reset_a = vpix_reset_a * vpix;
+                fd_reset_b = vpix_reset_b * vpix;
+                vpix_released = vpix;
+                lost_a = 0.0;
+                lost_b = 0.0;
+            end
+
+            // Transfer the waiting charge
+            if (!was_tx && tx) begin
+                lost_a += charge_a / c_fd_a;
+                lost_b += charge_b / c_fd_b;
+            end
+
+            // Autozero release: store the input, the hold noise and the sampled release noise
+            if (was_az && !az) begin
+                stored_a = input_a;
+                stored_b = input_b;
+                noise_stored_a = noise_a;
+                noise_stored_b = noise_b;
+                released_a = noise_on * release_a * normal();
+                released_b = noise_on * release_b * normal();
+            end
+
+            if (sel) begin
+                settled_a = settle(settled_a, target_a, tau_a, slew_a);
+                settled_b = settle(settled_b, target_b, tau_b, slew_b);
+            end
+
+            // Add the noise behind the settling, since the fitted spectrum has the port's bandwidth
+            if (az) begin
+                out_a = settled_a;
+                out_b = settled_b;
+            end else begin
+                out_a = settled_a + noise_on * gain_now_a * (noise_a - noise_stored_a + released_a);
+                out_b = settled_b + noise_on * gain_now_b * (noise_b - noise_stored_b + released_b);
+            end
+
+            // Comparator behind the coupling capacitors, which CRST resets to VREF
+            if (was_crst && !crst) begin
+                held_a = out_a;
+                held_b = out_b;
+            end
+            if (!was_cmpclk && cmpclk)
+                cmp = cmp_coupling * ((swap ? out_b - held_b : out_a - held_a) - (swap ? out_a - held_a : out_b - held_b))
+                      + cmp_offset + noise_on * cmp_noise * normal() > 0.0;
+            if (!cmpclk) cmp = 1'b0;
+
+            {was_rst, was_tx, was_az, was_crst, was_cmpclk} = {pix_rst, tx, az, crst, cmpclk};
+        end
+    end
+
+    initial begin
+        cmp = 1'b0;
+        out_a = 0.8;
+        out_b = 0.8;
+    end
+
+endmodule
