@@ -8,7 +8,7 @@ CORNER ?= tt
 LOGIC_SOURCES := logic/ctrl_cosim.v logic/ctrl.sv
 COSIM := build/logic/ctrl_cosim.so
 
-.PHONY: all logic test channel sim trim-range crossings signoff layout layout-png clean
+.PHONY: all logic test channel sim trim-range crossings flow signoff layout layout-png clean
 
 all: logic
 
@@ -59,6 +59,10 @@ trim-range: logic layout
 crossings: logic layout
 	signoff sim signoff/crossings/crossings.toml linearity settling noise stability channel \
 		--corner slow,ff_hot_low_supply,ss_cold_rc_low,ff_hot_rc_high --samples 0 -j 2
+
+# Take the controller through the OpenROAD flow in build/flow and print its figures
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # Run the whole sign-off, the channel and then the drawn core
 signoff: logic layout
