@@ -8,7 +8,7 @@ CORNER ?= tt
 LOGIC_SOURCES := logic/ctrl_cosim.v logic/ctrl.sv
 COSIM := build/logic/ctrl_cosim.so
 
-.PHONY: all logic test channel sim trim-range crossings knee signoff layout layout-png clean
+.PHONY: all logic test channel sim trim-range crossings knee flow signoff layout layout-png clean
 
 all: logic
 
@@ -63,6 +63,10 @@ crossings: logic layout
 # Sweep both ports past the knee at the three corners, for the datasheet
 knee: logic layout
 	signoff sim signoff/datasheet/datasheet.toml knee --corner tt,slow,fast --samples 0 -j 3
+
+# Take the controller through the OpenROAD flow in build/flow and print its figures
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # Run the whole sign-off, the channel and then the drawn core
 signoff: logic layout
