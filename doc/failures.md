@@ -138,3 +138,24 @@ cds_net.
 bridge nodes by their schematic paths, which the flat extracted netlist names xampa_sum and
 xampa_xnet_bridge. The operating point then failed into a transient start and the run was void.
 The .ic now uses the extracted names.
+
+## Controller flow
+
+**The select output came out tied low.** SEL is a register written only under reset, so it
+holds 1. Yosys's slang frontend turned it into an unknown, and the netlist then tied it to 0,
+the opposite of its reset value. The flow now reads the RTL with Yosys's own frontend, which
+gives the constant 1.
+
+**Synthesis aimed at a 20 ps clock.** The flow passes the SDC's period to ABC in picoseconds,
+so a period of 20 (ns) became 20 ps. flow/config.mk gives ABC_CLOCK_PERIOD_IN_PS = 20000.
+
+**Synthesis mapped against the typical Liberty.** The platform sets LIB_FILES to its typical
+view after the design's configuration is read. The configuration overrides it with the slow
+corner's view, so the netlist is sized for the corner that sets the setup slack.
+
+**The flow's slack merged both corners.** The stock reports give one worst slack over the slow
+and fast views loaded together. flow/run_flow.py retimes the final database in OpenSTA with
+one corner's Liberty at a time, and reads setup and hold from those reports.
+
+**A flow time-out left OpenROAD running.** Ending only make left its child running. The script
+starts the flow in its own process group and ends the whole group.
