@@ -8,7 +8,7 @@ CORNER ?= tt
 LOGIC_SOURCES := logic/ctrl_cosim.v logic/ctrl.sv
 COSIM := build/logic/ctrl_cosim.so
 
-.PHONY: all logic test channel sim trim-range crossings signoff layout layout-png clean
+.PHONY: all logic logic-bench test channel sim trim-range crossings signoff layout layout-png clean
 
 all: logic
 
@@ -38,6 +38,10 @@ $(CORE_GDS): $(LAYOUT_SOURCES)
 # Draw the core's PNG for the documents, with the Python that has klayout
 layout-png: $(CORE_GDS)
 	$${PYTHON_EXE:-python3} doc/plot_layout.py $(CORE_GDS) doc/cds_core_layout.png
+
+# Run the logic bench and the reset test in Icarus
+logic-bench:
+	$(PYTHON) -m yarix.bench_logic
 
 # Run the measurement tests
 test:
