@@ -63,25 +63,34 @@ def split_broken(columns):
     return {name: density for name, density in columns.items() if name not in broken}, broken
 
 
-def hold_contributions(record, roles):
-    frequency = record["frequency"]
+def hold_devices(record, roles):
+    """Devices that make noise in a real hold, and those left out as broken or held open."""
     columns, broken = split_broken(device_columns(record))
-    sums = {group: 0.0 for group, _ in GROUPS}
-    sums["ota_hold"] = 0.0
-    sums["other"] = 0.0
-    held_open = []
+    kept, held_open = {}, []
     for name, density in columns.items():
         role = roles.get(core_device(name), "")
         if re.search(HELD_OPEN, name) or role.startswith("az_"):
             held_open.append(name)
-            continue
+        else:
+            kept[name] = density
+    if not held_open:
+        raise records.RecordError("the noise record has none of the devices held open in a read")
+    return kept, broken, held_open
+
+
+def hold_contributions(record, roles):
+    frequency = record["frequency"]
+    kept, broken, held_open = hold_devices(record, roles)
+    sums = {group: 0.0 for group, _ in GROUPS}
+    sums["ota_hold"] = 0.0
+    sums["other"] = 0.0
+    for name, density in kept.items():
+        role = roles.get(core_device(name), "")
         if role.startswith("ota_"):
             group = "ota_hold"
         else:
             group = next((group for group, pattern in GROUPS if re.search(pattern, name)), "other")
         sums[group] += noise.integrated_rms(frequency, density, interval=CDS_INTERVAL) ** 2
-    if not held_open:
-        raise records.RecordError("the noise record has none of the devices held open in a read")
     return sums, broken, held_open
 
 
@@ -102,8 +111,8 @@ def logged(log, name):
     return float(match[0])
 
 
-def figures(folder, temperature):
-    log = (folder / "run.log").read_text(errors="replace")
+def figures(folder, temperature, log_name="run.log"):
+    log = (folder / log_name).read_text(errors="replace")
     gain = {port: logged(log, f"gain_fd_{port}") for port in "ab"}
     follower = {port: logged(log, f"sf_gain_{port}") for port in "ab"}
     unit = logged(log, "cu_ff") * 1e-15

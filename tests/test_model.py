@@ -1,0 +1,322 @@
+# Model bench tests
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from yarix import bench_model, lorentzian, model_decks, model_record, model_runs, records, settling
+
+CASES = Path(__file__).parent / "cases" / "model"
+
+
+# Lorentzian fit
+
+FREQUENCY = np.logspace(1, 8, 141)
+KNOWN_RMS = np.array([40e-6, 60e-6, 120e-6])
+KNOWN_TAU = 1 / (2 * np.pi * np.array([100.0, 1e4, 1e6]))
+CORNERS = np.append(10.0 ** np.arange(1, 6), 1e6)
+
+
+def test_density_of_one_lorentzian():
+    tau = 1e-4
+    assert lorentzian.density([0.0], 50e-6, tau)[0] == pytest.approx(4 * 50e-6 ** 2 * tau)
+    assert lorentzian.density([1 / (2 * np.pi * tau)], 50e-6, tau)[0] == pytest.approx(2 * 50e-6 ** 2 * tau)
+
+
+def test_fit_of_a_known_lorentzian_sum():
+    measured = lorentzian.density(FREQUENCY, KNOWN_RMS, KNOWN_TAU)
+    rms, tau = lorentzian.fit(FREQUENCY, measured, CORNERS)
+    assert lorentzian.worst_db(FREQUENCY, measured, rms, tau) < 0.1
+    assert np.sum(rms ** 2) == pytest.approx(np.sum(KNOWN_RMS ** 2), rel=0.02)
+    assert np.all(np.diff(tau) < 0)
+
+
+def test_fit_doubles_with_the_density():
+    measured = lorentzian.density(FREQUENCY, KNOWN_RMS, KNOWN_TAU)
+    single, _ = lorentzian.fit(FREQUENCY, measured, CORNERS)
+    double, _ = lorentzian.fit(FREQUENCY, 2 * measured, CORNERS)
+    assert np.sum(double ** 2) == pytest.approx(2 * np.sum(single ** 2), rel=0.01)
+
+
+def test_fit_puts_a_corner_at_its_frequency():
+    measured = lorentzian.density(FREQUENCY, 80e-6, 1 / (2 * np.pi * 1e4))
+    rms, tau = lorentzian.fit(FREQUENCY, measured, [1e3, 1e5])
+    main = np.argmax(rms)
+    assert 1 / (2 * np.pi * tau[main]) == pytest.approx(1e4, rel=0.02)
+    assert rms[main] == pytest.approx(80e-6, rel=0.02)
+
+
+@pytest.mark.parametrize("scale", [10 ** 0.1, 10 ** -0.1])
+def test_worst_db_takes_either_sign(scale):
+    measured = lorentzian.density(FREQUENCY, KNOWN_RMS, KNOWN_TAU)
+    assert lorentzian.worst_db(FREQUENCY, measured * scale, KNOWN_RMS, KNOWN_TAU) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("frequency, measured", [
+    ([1, 2, 3, 4, 5], [1e-12, 1e-12, np.nan, 1e-12, 1e-12]),
+    ([1, 2, 3, 4, 5], [1e-12, 1e-12, -1e-12, 1e-12, 1e-12]),
+    ([1, 3, 2, 4, 5], [1e-12] * 5),
+    ([1, 2, 3, 4, 5], [1e-12] * 4),
+    ([1, 2, 3], [1e-12] * 3),
+])
+def test_fit_refuses_a_garbled_spectrum(frequency, measured):
+    with pytest.raises(ValueError):
+        lorentzian.fit(frequency, measured, [1.0])
+
+
+# Dynamic range
+
+def test_noise_at_fd_of_a_known_noise():
+    outputs = 0.8 + np.random.default_rng(5).normal(0, 0.5e-3, 20000)
+    assert model_record.noise_at_fd(outputs, 1.75, 1.75) == pytest.approx(0.5e-3 / 1.75, rel=0.02)
+
+
+@pytest.mark.parametrize("gains", [(1.7, 1.8), (1.8, 1.7)])
+def test_noise_takes_the_mean_gain_in_either_order(gains):
+    outputs = np.random.default_rng(6).normal(0, 0.5e-3, 20000)
+    expected = np.std(outputs) / 1.75
+    assert model_record.noise_at_fd(outputs, *gains) == pytest.approx(expected)
+
+
+def test_dynamic_range_of_a_known_noise():
+    assert model_record.dynamic_range_db(0.8, 800e-6) == pytest.approx(60.0)
+    assert model_record.dynamic_range_db(0.8, 1600e-6) == pytest.approx(60.0 - 20 * np.log10(2))
+
+
+@pytest.mark.parametrize("outputs, gains", [
+    (np.zeros(50), (1.75, 1.75)),
+    (np.append(np.zeros(500), np.nan), (1.75, 1.75)),
+    (np.zeros(500), (1.75, 0.0)),
+])
+def test_noise_refuses_too_few_or_garbled_reads(outputs, gains):
+    with pytest.raises(ValueError):
+        model_record.noise_at_fd(outputs, *gains)
+
+
+# Ripple sine fit
+
+READ_TIMES = np.arange(1000) * 5e-6
+
+
+def test_sine_amplitude_in_noise():
+    values = 1.0 + 2e-6 * np.sin(2 * np.pi * 1e3 * READ_TIMES + 0.4)
+    values += np.random.default_rng(7).normal(0, 0.5e-6, READ_TIMES.size)
+    assert model_record.sine_amplitude(READ_TIMES, values, 1e3) == pytest.approx(2e-6, rel=0.03)
+
+
+def test_sine_amplitude_doubles_and_ignores_sign_and_phase():
+    values = -4e-6 * np.cos(2 * np.pi * 1e3 * READ_TIMES + 1.0)
+    assert model_record.sine_amplitude(READ_TIMES, values, 1e3) == pytest.approx(4e-6, rel=1e-6)
+
+
+def test_sine_fit_leaves_out_other_frequencies():
+    values = 2e-6 * np.sin(2 * np.pi * 3e3 * READ_TIMES)
+    assert model_record.sine_amplitude(READ_TIMES, values, 1e3) < 0.02e-6
+
+
+@pytest.mark.parametrize("times, frequency", [
+    (READ_TIMES[:100], 1e3),
+    (READ_TIMES, 1e5),
+    (np.append(READ_TIMES[:-1], np.nan), 1e3),
+])
+def test_sine_fit_refuses_a_short_or_garbled_series(times, frequency):
+    with pytest.raises(ValueError):
+        model_record.sine_amplitude(times, np.sin(2 * np.pi * 1e3 * np.nan_to_num(times)), frequency)
+
+
+# Settling fit
+
+STEP_TIME = np.linspace(0, 3e-6, 6001)
+
+
+@pytest.mark.parametrize("tau, slew", [(70e-9, 5e6), (140e-9, 5e6), (70e-9, 10e6)])
+def test_settling_fit_of_a_known_step(tau, slew):
+    signal = settling.slewed_step(STEP_TIME, 1.02e-6, 0.8, 2.2, tau, slew)
+    fit = settling.fit_slew_tau(STEP_TIME, signal, 1e-6, 2.9e-6)
+    assert fit["tau"] == pytest.approx(tau, rel=0.01)
+    assert fit["slew"] == pytest.approx(slew, rel=0.01)
+    assert fit["delay"] == pytest.approx(20e-9, abs=1e-9)
+
+
+def test_settling_fit_of_a_falling_step():
+    signal = settling.slewed_step(STEP_TIME, 1e-6, 2.2, 0.8, 70e-9, 5e6)
+    fit = settling.fit_slew_tau(STEP_TIME, signal, 1e-6, 2.9e-6)
+    assert fit["tau"] == pytest.approx(70e-9, rel=0.01)
+    assert fit["slew"] == pytest.approx(5e6, rel=0.01)
+
+
+def test_slewed_step_joins_its_two_phases():
+    time = np.array([0, 210e-9 - 1e-12, 210e-9 + 1e-12])
+    signal = settling.slewed_step(time, 0, 0.8, 2.2, 70e-9, 5e6)
+    assert signal[1] == pytest.approx(signal[2], abs=1e-4)
+    assert signal[1] == pytest.approx(2.2 - 5e6 * 70e-9, abs=1e-4)
+
+
+@pytest.mark.parametrize("signal, window", [
+    (np.full(STEP_TIME.size, 0.8), (1e-6, 2.9e-6)),
+    (np.where(STEP_TIME > 2e-6, np.nan, 0.8), (1e-6, 2.9e-6)),
+    (settling.slewed_step(STEP_TIME, 1e-6, 0.8, 2.2, 70e-9, 5e6), (1e-6, 4e-6)),
+    (settling.slewed_step(STEP_TIME, 1e-6, 0.8, 2.2, 700e-9, 5e6), (1e-6, 1.5e-6)),
+])
+def test_settling_fit_refuses_a_flat_garbled_or_short_record(signal, window):
+    with pytest.raises(ValueError):
+        settling.fit_slew_tau(STEP_TIME, signal, *window)
+
+
+# Full-scale agreement
+
+def test_fs_error_of_known_outputs():
+    assert model_record.fs_error_pct(1.414, 1.4) == pytest.approx(1.0)
+    assert model_record.fs_error_pct(1.386, 1.4) == pytest.approx(1.0)
+    assert model_record.fs_error_pct(2.8, 1.4) == pytest.approx(100.0)
+    assert model_record.fs_error_pct(-1.4, 1.4) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("model, transistor", [(1.4, 0.0), (np.nan, 1.4), (1.4, np.inf)])
+def test_fs_error_refuses_a_missing_output(model, transistor):
+    with pytest.raises(ValueError):
+        model_record.fs_error_pct(model, transistor)
+
+
+# Model records
+
+def test_record_of_known_reads():
+    record = model_record.read(CASES / "record.txt")
+    assert record["cal"]["index"].size == 4
+    step_a, step_b = model_record.steps(record["read"])
+    assert step_a - step_b == pytest.approx([1.4, 0.0, -1.4])
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: lines[:-1],
+    lambda lines: lines[1:],
+    lambda lines: lines[:5] + lines[6:],
+    lambda lines: [line.replace("2.205000000e+00", "2.2O5") for line in lines],
+    lambda lines: [line.replace("2.205000000e+00", "nan") for line in lines],
+    lambda lines: [line.replace(" 7.970000000e-01\n", "\n", 1) if line.startswith("read 1") else line for line in lines],
+    lambda lines: [line.replace("end 4 3", "end 4 4") for line in lines],
+    lambda lines: [line.replace("read 2 90.3000 32", "read 2 90.3000 64") for line in lines],
+    lambda lines: lines + ["read 3 95.3 32 0 0.8 0.8 0.8 0.8\n"],
+])
+def test_record_refuses_a_garbled_or_cut_record(tmp_path, edit):
+    lines = (CASES / "record.txt").read_text().splitlines(keepends=True)
+    path = tmp_path / "record.txt"
+    path.write_text("".join(edit(lines)))
+    with pytest.raises(records.RecordError):
+        model_record.read(path)
+
+
+def test_record_refuses_a_missing_file(tmp_path):
+    with pytest.raises(records.RecordError):
+        model_record.read(tmp_path / "absent.txt")
+
+
+# Block-run figures of the bench
+
+def pixel_log(folder, c_fd=8e-15, follower=0.85, dark=0.03, rows=None):
+    charge = model_decks.full_scale_charge()
+    lines = []
+    for level in model_decks.PIXEL_CHARGES:
+        fd = dark + level * charge / c_fd
+        lines.append(f"point {level:g} 2.53 {2.53 - fd:.9g} 2.53 {2.53 - fd:.9g} 1.85 {1.85 - follower * fd:.9g} "
+                     f"1.85 {1.85 - follower * fd:.9g}")
+    (folder / "pixel.log").write_text("\n".join(lines[:rows]) + "\n")
+
+
+def test_pixel_figures_of_a_known_sweep(tmp_path):
+    pixel_log(tmp_path)
+    result = bench_model.pixel_figures(tmp_path, model_decks.full_scale_charge())
+    assert result["c_fd_a"] == pytest.approx(8e-15)
+    assert result["follower_b"] == pytest.approx(0.85)
+    assert result["fd_dark_a"] == pytest.approx(0.03)
+
+
+def test_pixel_figures_follow_the_capacitance(tmp_path):
+    pixel_log(tmp_path, c_fd=16e-15)
+    assert bench_model.pixel_figures(tmp_path, model_decks.full_scale_charge())["c_fd_a"] == pytest.approx(16e-15)
+
+
+@pytest.mark.parametrize("c_fd, rows", [(8e-15, 4), (-8e-15, None)])
+def test_pixel_figures_refuse_a_short_or_rising_sweep(tmp_path, c_fd, rows):
+    pixel_log(tmp_path, c_fd=c_fd, rows=rows)
+    with pytest.raises(bench_model.BenchError):
+        bench_model.pixel_figures(tmp_path, model_decks.full_scale_charge())
+
+
+def core_logs(folder, trim_step=0.001, column_step=0.18):
+    gains = {code: 2.03 * (1 + trim_step * (code - 32)) for code in (0, 32, 63)}
+    for code, gain in gains.items():
+        out = gain * column_step
+        (folder / f"core_code{code}.log").write_text(
+            f"point {code} 0.807 {0.807 + out:.9g} 0.806 {0.806 + 2.03 * column_step:.9g} 1.855 {1.855 - column_step:.9g} "
+            f"1.855 {1.855 - column_step:.9g} 0.799 {0.799 + 0.9 * out:.9g} 0.799 0.96\n")
+
+
+def test_core_figures_of_known_gains(tmp_path):
+    core_logs(tmp_path)
+    result = bench_model.core_figures(tmp_path)
+    assert result["cds_a"] == pytest.approx(2.03)
+    assert result["trim_step"] == pytest.approx(0.001)
+    assert result["offset_a"] == pytest.approx(0.007)
+    assert result["offset_b"] == pytest.approx(0.006)
+
+
+def test_core_trim_step_keeps_its_sign(tmp_path):
+    core_logs(tmp_path, trim_step=-0.002)
+    assert bench_model.core_figures(tmp_path)["trim_step"] == pytest.approx(-0.002)
+
+
+def test_core_figures_refuse_a_rising_column_or_a_missing_code(tmp_path):
+    core_logs(tmp_path, column_step=-0.18)
+    with pytest.raises(bench_model.BenchError):
+        bench_model.core_figures(tmp_path)
+    core_logs(tmp_path)
+    (tmp_path / "core_code63.log").unlink()
+    with pytest.raises(bench_model.BenchError):
+        bench_model.core_figures(tmp_path)
+
+
+def test_vpixel_figures_of_known_transfers(tmp_path):
+    gains = {"a": 1.74, "b": 1.75}
+    lines = []
+    for hold, transfer in ((0, 1.0), (1, 0.24)):
+        for size in (0, -0.02):
+            moved = {port: -transfer * gains[port] * size for port in "ab"}
+            lines.append(f"point {hold} {size} 0.807 {0.8071 + moved['a']:.9g} 0.806 {0.8061 + moved['b']:.9g}")
+    (tmp_path / "vpixel.log").write_text("\n".join(lines) + "\n")
+    result = bench_model.vpixel_figures(tmp_path, gains)
+    assert result["vpix_reset_a"] == pytest.approx(1.0)
+    assert result["vpix_hold_b"] == pytest.approx(0.24)
+    (tmp_path / "vpixel.log").write_text("\n".join(lines[:3]) + "\n")
+    with pytest.raises(bench_model.BenchError):
+        bench_model.vpixel_figures(tmp_path, gains)
+
+
+# The model under its controller in Icarus
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    return model_runs.compile_model(tmp_path_factory.mktemp("model"))
+
+
+@pytest.mark.parametrize("gain_error, code", [(0.0, 32), (0.01, 22), (-0.01, 42)])
+def test_model_trims_and_reads_full_scale(compiled, gain_error, code):
+    values = model_runs.read_parameters(CASES / "parameters.txt")
+    values["gain_a"] *= 1 + gain_error
+    parameters = compiled.parent / f"parameters{gain_error:g}.txt"
+    model_runs.write_parameters(parameters, values)
+    charge = model_decks.full_scale_charge()
+    reads = model_runs.run(compiled, f"trim{gain_error:g}", parameters, 2, 1, charges=[(charge, 0.0), (0.0, charge)])["read"]
+    assert reads["code"][0] == pytest.approx(code, abs=1)
+    step_a, step_b = model_record.steps(reads)
+    gain_a, gain_b = model_runs.port_gains(values, int(reads["code"][0]))
+    assert step_a[0] - step_b[0] == pytest.approx(gain_a * charge / 8e-15, rel=1e-4)
+    assert step_a[1] - step_b[1] == pytest.approx(-gain_b * charge / 8e-15, rel=1e-4)
+
+
+def test_model_refuses_a_garbled_parameter_file(compiled):
+    parameters = compiled.parent / "garbled.txt"
+    parameters.write_text((CASES / "parameters.txt").read_text().replace("gain_a 1.75", "gain_a 1,75"))
+    with pytest.raises(model_runs.ModelError):
+        model_runs.run(compiled, "garbled", parameters, 2, 1)
