@@ -320,3 +320,74 @@ def test_model_refuses_a_garbled_parameter_file(compiled):
     parameters.write_text((CASES / "parameters.txt").read_text().replace("gain_a 1.75", "gain_a 1,75"))
     with pytest.raises(model_runs.ModelError):
         model_runs.run(compiled, "garbled", parameters, 2, 1)
+
+
+# Comparator figures
+
+def comparator_record(slope=2e9, latch=True, clocks=1):
+    time = np.linspace(0, 40e-9, 4001)
+    clock = np.where(time > 10e-9, 3.3, 0.0)
+    if clocks == 2:
+        clock = np.where(time > 30e-9, 0.0, clock) + np.where(time > 35e-9, 3.3, 0.0)
+    falling = np.clip(time - 11e-9, 0, None) * slope
+    mean = 3.3 + np.where(time < 11e-9, 0.05 * np.sin(np.pi * np.clip(time - 10e-9, 0, 1e-9) / 1e-9), 0) - falling
+    return {"time": time, "v(vdda)": np.full(time.size, 3.3), "v(cmpclk)": clock,
+            "v(xcmp.integm)": np.clip(mean, 0, None), "v(xcmp.integp)": np.clip(mean, 0, None),
+            "latch_vth": np.full(time.size, 1.0 if latch else 9.0), "v(xcmp.tail)": np.full(time.size, 0.05),
+            "v(cmpp)": np.full(time.size, 1.35)}
+
+
+def test_integration_window_of_a_known_fall():
+    window = bench_model.integration_window(comparator_record())
+    assert window["t_int"] == pytest.approx(0.5e-9, rel=0.01)
+    assert window["input"] == pytest.approx(1.35)
+
+
+def test_integration_window_follows_the_slope():
+    assert bench_model.integration_window(comparator_record(slope=1e9))["t_int"] == pytest.approx(1e-9, rel=0.01)
+
+
+@pytest.mark.parametrize("record", [comparator_record(latch=False), comparator_record(clocks=2)])
+def test_integration_window_refuses_a_comparison_that_never_latches_or_fires_twice(record):
+    with pytest.raises(bench_model.BenchError):
+        bench_model.integration_window(record)
+
+
+def pair_noise(folder, density):
+    frequency = np.logspace(6, 10, 41)
+    (folder / "pair_noise.dat").write_text(" frequency inoise_spectrum\n"
+                                           + "".join(f" {value:.6e} {density:.6e}\n" for value in frequency))
+
+
+@pytest.mark.parametrize("density, t_int, sigma", [(10e-9, 1e-9, 316.2e-6), (20e-9, 1e-9, 632.5e-6), (10e-9, 4e-9, 158.1e-6)])
+def test_strongarm_noise_of_a_known_density(tmp_path, density, t_int, sigma):
+    pair_noise(tmp_path, density)
+    result = bench_model.strongarm_noise(tmp_path, "pair_gm = 8.8e-05\n", {"t_int": t_int})
+    assert result["sigma_sa"] == pytest.approx(sigma, rel=1e-3)
+
+
+def test_strongarm_noise_refuses_a_missing_spectrum(tmp_path):
+    with pytest.raises(records.RecordError):
+        bench_model.strongarm_noise(tmp_path, "pair_gm = 8.8e-05\n", {"t_int": 1e-9})
+
+
+def calibration_log(folder, admittance=True):
+    text = "step 0.807 1.507 0.806 1.506 0.799 1.436 0.799 1.429\n"
+    if admittance:
+        text += "admittance_p_s = 2.92676E-06\nadmittance_n_s = 3.2E-06\n"
+    (folder / "calibration.log").write_text(text)
+    return text
+
+
+def test_calibration_figures_of_a_known_cycle(tmp_path):
+    text = calibration_log(tmp_path)
+    result = bench_model.calibration_figures(tmp_path, text, {"t_int": 1e-9}, {"a": 1.75, "b": 1.75})
+    assert result["cmp_coupling"] == pytest.approx(0.905)
+    assert result["c_cmp_p"] == pytest.approx(465.8e-15, rel=1e-3)
+    assert result["vpix_cal_a"] == pytest.approx(1.0)
+
+
+def test_calibration_figures_refuse_a_missing_admittance(tmp_path):
+    text = calibration_log(tmp_path, admittance=False)
+    with pytest.raises(bench_model.BenchError):
+        bench_model.calibration_figures(tmp_path, text, {"t_int": 1e-9}, {"a": 1.75, "b": 1.75})
