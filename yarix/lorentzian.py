@@ -59,7 +59,7 @@ def fit(frequency, measured, corners):
     def error(values):
         return np.log(density(frequency, np.exp(values[:count]), np.exp(values[count:])) / measured)
 
-    solution = least_squares(error, start, bounds=bounds, x_scale=1.0, max_nfev=2000)
+    solution = least_squares(error, start, bounds=bounds, max_nfev=2000)
     rms, tau = np.exp(solution.x[:count]), np.exp(solution.x[count:])
     order = np.argsort(tau)[::-1]
     return rms[order], tau[order]

@@ -76,6 +76,7 @@ def fit_slew_tau(time, signal, start, stop):
         raise ValueError("the record must be finite and in time order")
     if not time[0] <= start < stop <= time[-1]:
         raise ValueError("the fit window lies outside the record")
+    span = stop - start
     grid = np.linspace(start, stop, 4001)
     values = np.interp(grid, time, signal)
     initial, final = values[0], values[-1]
@@ -84,7 +85,7 @@ def fit_slew_tau(time, signal, start, stop):
         raise ValueError("the signal takes no step")
 
     # Refuse a step that still moves in the last fifth of the window
-    if np.max(np.abs(values[grid > stop - (stop - start) / 5] - final)) > 5e-3 * abs(step):
+    if np.max(np.abs(values[grid > stop - span / 5] - final)) > 5e-3 * abs(step):
         raise ValueError("the step has not settled by the end of the window")
 
     # Start from the steepest slope and the decay of the last tenth of the step
@@ -92,10 +93,9 @@ def fit_slew_tau(time, signal, start, stop):
     remaining = np.abs(final - values) / abs(step)
     decay = (remaining < 0.1) & (remaining > 1e-3)
     if np.count_nonzero(decay) < 3:
-        raise ValueError("the step never settles inside the record")
+        raise ValueError("the step's decay holds too few samples for a start")
     slope = np.polyfit(grid[decay], np.log(remaining[decay]), 1)[0]
-    tau = -1 / slope if slope < 0 else (stop - start) / 10
-    span = stop - start
+    tau = -1 / slope if slope < 0 else span / 10
 
     def error(parameters):
         delay, log_tau, log_slew = parameters
