@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan, by hand calculation from the kit's model cards. Each
 finding below names the case that failed, how much it mattered, the fix that the
-plan now carries, and the bench or run that shows the fix holding. Where that run
-is not built yet, the table says which later part will carry it.
+plan now carries, and the bench or run that shows the fix holding.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +34,8 @@ is not built yet, the table says which later part will carry it.
        VREF by CRST, which falls one clock after AZ, so the comparator sees only
        the output steps
      - Channel bench at every corner with five fixed-seed mismatch samples
-       (mismatch_after_pct). The logic bench case with port offsets of plus and
-       minus 5 mV is part of the logic bench, which is not built yet.
+       (mismatch_after_pct). The logic bench's cases with port offsets of plus
+       and minus 5 mV, in which both registers end where they do without them.
    * - R3
      - The two registers end at the match code minus and plus the comparator
        offset and clip at 0 and 63. A 2 um x 1 um input pair (about 10 mV sigma)
@@ -46,8 +45,10 @@ is not built yet, the table says which later part will carry it.
        2 um x 1 um. The controller raises CLIP when a register ends at 0 or 63.
      - Channel bench (mismatch_after_pct, clip) and its fixed-seed mismatch run,
        and the trim_range runs below, which move the match to codes 10 and 54
-       and beyond the span. The logic bench cases with offsets of plus and minus 15 mV and mismatch of
-       plus and minus 2% come with the logic bench, not built yet.
+       and beyond the span. The logic bench's cases with comparator offsets of
+       plus and minus 15 mV, alone and with a mismatch of plus and minus 2% in
+       both orders of sign. With 15 mV (23 codes) a 2% mismatch lies beyond the
+       span, and CLIP is asserted.
    * - R4
      - Each comparison also carries the ports' read noise, about one code at the
        comparator, which the trim budget had left out. Transient runs carry no
@@ -55,8 +56,9 @@ is not built yet, the table says which later part will carry it.
      - Degrades the trim margin
      - The last decision of each register is a majority of three comparisons, and
        the budget carries 0.15% for noise at 3 sigma
-     - The majority vote in the controller (logic/ctrl.sv). The logic bench with
-       the model's noise switched on comes with the model and the logic bench.
+     - The majority vote in the controller (logic/ctrl.sv), and the logic
+       bench's cases with the model's noise switched on, judged against a
+       tolerance of 2.61 codes taken from the budget's noise line.
    * - R5
      - The noise budget gave the OTA 70 uV and the autozero release 115 uV at FD.
        Recomputed at fast they are about 154 and 146 uV, hidden by a 200 uV SF line.
@@ -110,9 +112,11 @@ extracted core unless the row says otherwise.
    * - C4
      - The linearity sweep stops at 1.1 times full-scale charge, so fd_span_v
        is the sweep's end, not the circuit's linear range.
-     - Not repaired here. The output against FD swept past the knee belongs to
-       the datasheet, which is not written yet.
-     - None yet. The datasheet is on the pending list.
+     - A knee sweep (benches/knee.sp) takes both ports to twice full-scale
+       charge, and yarix/knee.py finds the FD swing where the output leaves a
+       2% band about the line fitted up to 0.8 V. The datasheet plots it.
+     - ``make knee``: linear to 1.30 V at tt, 1.14 V at slow and 1.45 V at
+       fast, so the margin over 0.8 V is 0.34 V at the worst corner.
    * - C5
      - Each group of identical units carried the same comment above every unit.
      - cds_net and cmp_input carry one comment a group, and each unit is still

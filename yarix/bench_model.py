@@ -221,7 +221,7 @@ def noise_figures(folder, temperature):
     rms, tau = lorentzian.fit(frequency, port, corners)
     if rms.size > 16:
         raise BenchError(f"the fit kept {rms.size} Lorentzians, and the model holds 16")
-    return {"estimate": estimate, "rms": rms, "tau": tau, "edge": edge,
+    return {"estimate": estimate, "rms": rms, "tau": tau, "edge": edge, "frequency": frequency, "density": port,
             "fit_worst_db": lorentzian.worst_db(frequency, port, rms, tau)}
 
 
