@@ -8,7 +8,7 @@ CORNER ?= tt
 LOGIC_SOURCES := logic/ctrl_cosim.v logic/ctrl.sv
 COSIM := build/logic/ctrl_cosim.so
 
-.PHONY: all logic logic-bench test channel sim trim-range crossings knee flow signoff layout layout-png clean
+.PHONY: all logic logic-bench test channel sim trim-range crossings knee flow signoff layout layout-png datasheet-curves clean
 .PHONY: model-parameters model-codes model-spectrum model-ripple
 
 all: logic
@@ -93,6 +93,12 @@ model-spectrum:
 
 model-ripple:
 	$(PYTHON) -m yarix.model_sweeps ripple $(MODEL_PARAMETERS) build/model/ripple
+
+# Plot the datasheet's curves from a sign-off run, the knee sweep and the ripple sweep
+SPEC ?= build/signoff/yarix/spec
+datasheet-curves:
+	$(PYTHON) doc/plot_datasheet.py --spec $(SPEC) --knee build/signoff/datasheet.sim.knee/spec \
+		--ripple build/model/ripple/ripple.txt --out doc
 
 # Run the whole sign-off, the channel and then the drawn core
 signoff: logic layout

@@ -159,3 +159,14 @@ one corner's Liberty at a time, and reads setup and hold from those reports.
 
 **A flow time-out left OpenROAD running.** Ending only make left its child running. The script
 starts the flow in its own process group and ends the whole group.
+
+## Model bench
+
+**The comparator's noise run stopped at its first analysis.** Its input source had no AC value,
+so ngspice had nothing to refer the noise to. The source now carries ac 1.
+
+**The second input admittance read back empty.** ngspice drops a vector once the next analysis
+starts, so each admittance is now printed as soon as it is computed.
+
+**A settling fit could take a moving output as its final value.** The fit now refuses a step
+that still moves in the last fifth of its window.
