@@ -391,3 +391,15 @@ def test_calibration_figures_refuse_a_missing_admittance(tmp_path):
     text = calibration_log(tmp_path, admittance=False)
     with pytest.raises(bench_model.BenchError):
         bench_model.calibration_figures(tmp_path, text, {"t_int": 1e-9}, {"a": 1.75, "b": 1.75})
+
+
+def test_noise_deck_takes_the_noise_bench_analyses(tmp_path):
+    print("model decks: the hold noise deck runs the noise bench's own .control block")
+    deck = model_decks.noise("header.spice", "netlist.spice")
+    assert "noise v(outa, outb) Vnin dec 20 1 1g 1" in deck
+    assert deck.count("set num_threads=1") == 1
+    print("model decks: a deck without a .control block must fail")
+    plain = tmp_path / "plain.sp"
+    plain.write_text("Title\nR1 a 0 1k\n.end\n")
+    with pytest.raises(ValueError):
+        model_decks.control_of(plain)

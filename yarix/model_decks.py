@@ -5,6 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 PHOTODIODE = ROOT / "benches" / "photodiode.inc"
+NOISE_BENCH = ROOT / "benches" / "noise.sp"
 
 # Read timing of the controller, from its tick counts at 100 ns
 # The samples sit at mid clock, where the model's testbench takes them.
@@ -69,6 +70,15 @@ def code_gates(code):
         on = code >> bit & 1
         nets += ["hi", "lo"] if on else ["lo", "hi"]
     return " ".join(nets)
+
+
+def control_of(path):
+    """Analyses of a bench deck, its .control block without the thread setting."""
+    text = Path(path).read_text()
+    found = re.search(r"^\.control\n(.*?)^\.endc", text, re.MULTILINE | re.DOTALL)
+    if not found:
+        raise ValueError(f"{path}: no .control block")
+    return re.sub(r"^set num_threads=1\n", "", found.group(1), flags=re.MULTILINE)
 
 
 def deck(title, header, netlist, body, control):
@@ -350,7 +360,7 @@ wrdata pair_noise.dat inoise_spectrum
 
 
 def noise(header, netlist):
-    """The pair in hold for .noise, as the noise bench holds it."""
+    """The pair in hold for .noise, with the noise bench's own analyses."""
     body = f"""
 {SUPPLIES}
 Vpixhi vpix_hi 0 {{vdd - 0.7}}
@@ -386,61 +396,7 @@ Rnin nin 0 1k
 {PIXEL_OPTIONS}
 .options sparse
 """
-    control = """
-set wr_vecnames
-set wr_singlescale
-
-* Find the weakest switch bias that holds both outputs at the dark level
-foreach level 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.8 2.0 2.4
-    alterparam az_hold = $level
-    reset
-    op
-    let dark_a = abs(v(outa) - 0.8)
-    let dark_b = abs(v(outb) - 0.8)
-    if dark_a < 0.05 & dark_b < 0.05
-        echo "az_hold_v = $level"
-        break
-    end
-end
-let supply = v(vdda)
-set supply = $&supply
-let unit = v(cu_ff)
-echo "cu_ff = $&unit"
-echo "dark_a_v = $&v(outa)"
-echo "dark_b_v = $&v(outb)"
-
-* FD gain of each port at 10 kHz
-alter iproba acmag = 1n
-ac lin 1 10k 10k
-let gain_a = abs(v(outa) / v(xpixa.fd))
-let sf_a = abs(v(cola) / v(xpixa.fd))
-echo "gain_fd_a = $&gain_a"
-echo "sf_gain_a = $&sf_a"
-alter iproba acmag = 0
-alter iprobb acmag = 1n
-ac lin 1 10k 10k
-let gain_b = abs(v(outb) / v(xpixb.fd))
-let sf_b = abs(v(colb) / v(xpixb.fd))
-echo "gain_fd_b = $&gain_b"
-echo "sf_gain_b = $&sf_b"
-alter iprobb acmag = 0
-
-* Differential output noise in hold, per device
-noise v(outa, outb) Vnin dec 20 1 1g 1
-setplot previous
-wrdata noise_hold.dat all
-
-* Each port in autozero, for the OTA noise sampled at release
-alter vaz dc = $supply
-alter vazb dc = 0
-noise v(outa) Vnin dec 20 1 1g 1
-setplot previous
-wrdata noise_az_a.dat all
-noise v(outb) Vnin dec 20 1 1g 1
-setplot previous
-wrdata noise_az_b.dat all
-"""
-    return deck("Read noise of the pair in hold", header, netlist, body, control)
+    return deck("Read noise of the pair in hold", header, netlist, body, control_of(NOISE_BENCH))
 
 
 def read(header, netlist, code_a, charge_a, charge_b):
