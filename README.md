@@ -39,13 +39,12 @@ majority of three comparisons, and CLIP is raised when either register ends at c
 
 ## Results
 
-Every figure below is from `.ci/run` on commit 780bf75, in a fresh clone, whose cells,
-layout and decks are the ones here. The CDS core is drawn and extracted in every bench that
+Every figure below is from `.ci/run` on commit 72d1c1b, in a fresh clone, which ended SIGNOFF
+PASS for both sign-off configurations. The CDS core is drawn and extracted in every bench that
 holds it. The other blocks are schematic netlists with junction areas and estimated wire loads,
 which is why the sign-off labels these rows "on the schematic". The stability bench runs
 ota_fc and cds_net as schematics, with the extracted wiring of the summing node and the output
-as loads, because its probe must sit between the two cells. Rows whose parts are not built yet
-are listed in `signoff/pending`.
+as loads, because its probe must sit between the two cells.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -58,36 +57,36 @@ are listed in `signoff/pending`.
 | trim_mismatch, worst of 5 mismatch samples (%) | at most 0.5 | 0.061 | 0.080 | 0.081 | extracted core, channel |
 | read_typical and read_corners, track_err_pct (% FS) | at most 3 | 0.86 | 1.02 | 0.70 | extracted core, channel |
 | power of the pair (uW) | at most 400 | 236 | | | extracted core, channel |
-| dynamic_range, model_agreement, ripple_rejection | | | | | model not built |
-| logic_bench, logic_bench_cases, logic_reset | | | | | logic bench not built |
-| flow_routed, flow_slack_slow, flow_slack_fast | | | | | flow not built |
+| dynamic_range (dB) | at least 60 | 68.9 | 69.9 | 67.6 | model, model |
+| model_agreement, full-scale difference (%) | at most 1 | 0.035 | 0.034 | 0.045 | model against extracted core, model |
+| ripple_rejection at 1 kHz (dB) | at least 60 (stretch) | 112.4 | 111.9 | 115.6 | model, model |
+| logic_bench failures of 20 cases, reset unknown outputs | 0, at least 8 cases, 0 | 0, 20, 0 | | | RTL in Icarus around the model, logic |
+| flow_routed violations, slack slow and fast (ns) | 0, at least 0 | 0 | 0.162 | 0.282 | stock OpenROAD flow on sky130hd, flow |
+
+The datasheet, doc/datasheet.md, gives the pins, operating conditions and timing, the model's
+parameters at each corner, the logic bench's cases, the crossings, the curves (output against
+FD past the knee, INL, settling, the noise spectrum with its Lorentzian fit, a trim search and
+the ripple transfer) and the known limits.
 
 The drawn core measures 280.0 um x 213.9 um (59,891 um2, cds_core.area_um2), and its
 extracted wiring adds 4,464 fF (cds_core.wiring_fF, capacitance only). It passes DRC in the
-kit's KLayout deck and Magic's full rules and matches its schematic in LVS. doc/cds_core_layout.png
-shows it, drawn by doc/plot_layout.py from `make layout-png`.
+kit's KLayout deck and Magic's full rules and matches its schematic in LVS.
 
-The channel bench trims the port mismatch that the fixed-seed mismatch samples draw. Before
-trim it ranged from 0.012% to 0.086% over the 15 samples, and the search ended at codes 31 and
-32 with CLIP low in every run. In the nominal runs the ports match near code 31.99 and the
-search ends at 31, which leaves 0.094%. That is the bank's one-code bracket, explained in
-doc/design_review.rst with the runs that take the search to codes 9, 55 and the end of the bank.
-After a full-scale read, the next dark read shows 0.09% of its step (lag_pct at tt).
+Four planted faults are caught in that run: a column-load cascode gate tied to the column line
+(linear_range), a Cf unit of port A drawn onto port B's summing node (LVS of the core), the
+swapped register's decision left uninverted (logic_bench), and a 4-unit feedback array drawn
+and netlisted together (model_agreement, because the port clips near full scale while the
+model takes its gain from a quarter-scale block run).
 
-The noise estimate at tt splits as follows (differential at FD, uV rms): SF 62, column loads
-73, OTAs in hold through the CDS transfer 213, other devices 30, and the autozero release of
-each port 125 (kT/C of the summing node 65 and the OTA's sampled noise 106). The noise bench
-leaves out the reset transistors and autozero switches, which are open in a real hold, and any
-device whose kit model gives a negative or undefined density, and it names each one in its
-log. In the extracted core it finds the OTAs and the autozero switches by their nets.
-
-That run of `.ci/run` took 738 s on 8 cores. The longest channel run in it took 262 s, and the
-channel bench's time-out is 25 minutes.
+That run of `.ci/run` took 736 s on 8 cores. The longest channel run in it took about 230 s
+against the channel bench's 25-minute time-out. A model bench run took about 30 s a corner and
+the flow about 90 s.
 
 ## Running it
 
 You need the tools of this machine's image (ngspice 45 with d_cosim, Verilator, Icarus Verilog,
-Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`) and the sign-off command
+Magic, Netgen, KLayout, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the
+sky130A PDK under `$PDK_ROOT`) and the sign-off command
 `signoff`, which is installed separately and which this project does not contain. Only a `signoff run` that ends in
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending
 list in `signoff/pending`.
@@ -106,21 +105,29 @@ bench at one corner, and `make signoff` runs the whole sign-off of both configur
 signoff/yarix.toml for the channel and signoff/core.toml for the drawn core, as CI does in
 `.ci/run`.
 
-Two longer runs stay outside CI, and their results are in doc/design_review.rst.
-`make trim-range` runs the whole channel at tt three times with a port gain difference made in
-the testbench (about +2%, -2% and +6%), and `make crossings` runs every bench once at the
-crossings of process, supply, temperature and passives. Their configurations sit in
-signoff/trim/ and signoff/crossings/, where `.ci/run` does not look.
+Longer runs stay outside CI, and their results are in the datasheet and in
+doc/design_review.rst. `make trim-range` runs the whole channel at tt three times with a port
+gain difference made in the testbench (about +2%, -2% and +6%), `make crossings` runs every
+bench once at the crossings of process, supply, temperature and passives, and `make knee`
+sweeps both ports past the knee at the three corners. Their configurations sit in signoff/trim/,
+signoff/crossings/ and signoff/datasheet/, where `.ci/run` does not look. `make model-codes`,
+`make model-spectrum` and `make model-ripple` run the model over all 64 codes, over 32768 reads
+and over ripple from 100 Hz to 100 kHz, with the parameters that `make model-parameters` writes
+into model/parameters_tt.txt from the tt block runs. `make logic-bench` and `make flow` run the
+logic bench and the controller's OpenROAD flow by hand, and `make datasheet-curves SPEC=...`
+draws the datasheet's curves from a sign-off run's records.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a block, and channel.spice, the whole IP |
-| benches/ | ngspice decks, one a bench, and the bench-only photodiode model |
+| benches/ | ngspice decks, one a bench, the bench-only photodiode model, and the logic bench and reset test |
 | layout/ | the Magic script that draws the core, with its array and OTA |
 | logic/ | the controller and its d_cosim wrapper |
+| model/ | the real-number model of the channel, its testbench and its typical parameters |
+| flow/ | the controller's OpenROAD flow settings, constraints and script |
 | yarix/ | measurements in Python, and each bench's post-processing |
-| tests/ | tests of the measurements, and in tests/cases/ the planted faults |
+| tests/ | tests of the measurements, the model bench, the flow's report reading and the logic bench's result lines, and in tests/cases/ their inputs and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review, the design failures and the core's layout plot with its script |
+| doc/ | the datasheet with its curves and their script, the design review, the design failures and the core's layout plot with its script |

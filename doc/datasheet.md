@@ -1,0 +1,357 @@
+# Yarix dual-port pixel read-out channel
+
+Yarix reads two 4T pixels of a line-scan imager at once on SKY130 and delivers the difference
+of their two port outputs. Each pixel has its own single-ended port: a cascoded column load and
+a switched-capacitor CDS amplifier of gain 2 around a folded-cascode OTA. Ripple and noise on
+the pixel supply (VPIXEL) and on the shared bias reach both ports alike and cancel in the
+difference, as far as the port gains match. At start-up the controller steps VPIXEL by 0.4 V,
+compares the two output steps on a StrongARM comparator and sets a 6-bit capacitor bank in
+port A until its gain matches port B. The comparison is made twice a decision, with the
+comparator's inputs straight and swapped, so the comparator's own offset cancels.
+
+Every analog block uses 5 V devices on VDDA. The controller (logic/ctrl.sv) is synthesisable
+SystemVerilog on VDDL, and 14 level shifters carry its gates to VDDA. The two CDS amplifiers
+are drawn as one core (cds_core) with a common-centroid array of 178 MIM units. The other
+blocks are schematic netlists with junction areas and estimated wire loads.
+
+## Block diagram
+
+```
+ VPIX_HI VPIX_LO                                  VREF      IREF
+    |      |                                        |         |
+  [vpix_sel] <- VPSEL                               |     [bias_gen] -> vbn vbnc vbp vbpc
+    |  vpix (shared rail)                           |
+    +--[pixel4t A]--cola--[col_load]   [cds_core: cds_amp A + cds_amp B]
+    |                      \----------> cola          OUTA ----+------> next stage (1 pF)
+    +--[pixel4t B]--colb--[col_load]    colb          OUTB ----|-+----> next stage (1 pF)
+                           \---------->       TRIMA[5:0]       | |
+                                                 SWAP, CRST -> [cmp_input] swap, 8 Cu, reset to VREF
+                                                                  |
+                                                     CMPCLK -> [cmp_sa] -> CMP (VDDL) -> controller
+ controller (logic/ctrl.sv) -> RST TX SEL AZ CRST VPSEL SWAP CMPCLK TRIMA -> [ls_up] x14 -> VDDA gates
+```
+
+## Pins
+
+The analog pins are those of the subcircuit `channel` in cells/channel.spice. The controller's
+own pins (clock, reset and its status outputs) are those of the module `ctrl`.
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdda | supply | 3.0 to 3.6 V | analog supply of every block |
+| vddl | supply | 1.62 to 1.98 V | logic supply of the controller, the level shifters' inputs and the comparator's output |
+| vss | supply | 0 V | ground |
+| vpix_hi | input | VDDA - 0.7 V | pixel supply during reads and the high calibration level |
+| vpix_lo | input | VDDA - 1.1 V | low calibration level, 0.4 V below vpix_hi |
+| iref | input | 2 uA into the pin | bias reference, mirrored to every current in the channel |
+| vref | input | 0.8 V, source of 100 Ohm or less | dark output level and comparator reset level |
+| pda, pdb | analog | 1.1 V pinning level | photodiode nodes of pixels A and B, where the pinned photodiode (a bench model) connects |
+| outa, outb | output | 0.8 V (dark) to 2.2 V (full scale) | port outputs, for a next stage of 1 pF each |
+| rst, tx, sel, az, crst, vpsel, swap, cmpclk | input | VDDL CMOS | pixel, CDS and comparator gates from the controller |
+| trima5 to trima0 | input | VDDL CMOS | port A's trim code, most significant bit first; port B is fixed at code 32 |
+| cmp | output | VDDL CMOS | comparator decision, valid while CMPCLK is high |
+| clk | input (ctrl) | VDDL CMOS, 10 MHz | controller clock |
+| rst_n | input (ctrl) | VDDL CMOS, active low | controller reset; the start-up trim runs after its release |
+| sample | output (ctrl) | VDDL CMOS | one-clock strobes at the two sample instants of each read |
+| cal | output (ctrl) | VDDL CMOS | high until the start-up trim has finished |
+| clip | output (ctrl) | VDDL CMOS | high when either search register ended at code 0 or 63 |
+
+## Operating conditions
+
+| quantity | minimum | typical | maximum |
+|---|---|---|---|
+| VDDA (V) | 3.0 | 3.3 | 3.6 |
+| VDDL (V) | 1.62 | 1.8 | 1.98 |
+| temperature (C) | -20 | 27 | 85 |
+| controller clock (MHz) | | 10 | 10 |
+| FD swing for full scale (V) | | 0.8 | |
+| load on each output | | 1 pF | |
+
+The sign-off corners are tt (VDDA 3.3 V, VDDL 1.8 V, 27 C), slow (ss, 3.0 V, 1.62 V, -20 C,
+resistors and capacitors high) and fast (ff, 3.6 V, 1.98 V, 85 C, resistors and capacitors low).
+
+## Timing
+
+Times are in clocks of 100 ns from the start of each cycle. Every gate is registered in the
+controller, so it changes on a clock edge.
+
+### Read
+
+A read takes 50 clocks (5 us), and reads follow one another without a gap.
+
+| event | clock |
+|---|---|
+| RST and AZ rise, reset of FD and of the CDS amplifiers | 0 |
+| RST falls | 5 |
+| AZ falls, the reset level is held on Cs | 20 |
+| SAMPLE strobe, dark level of the outputs | 22 |
+| TX high | 23 to 26 |
+| SAMPLE strobe, signal level of the outputs | 47 |
+
+The signal of a read is the output step between the two SAMPLE strobes. The output settles
+2 us after TX falls, so a next stage can sample it at clock 47 or later.
+
+### Calibration
+
+After rst_n is released the controller waits 50 clocks and then runs 20 calibration cycles of
+36 clocks each (77 us in all) before its first read. RST stays high throughout, so FD follows
+VPIXEL.
+
+| event | clock |
+|---|---|
+| AZ and CRST rise; SWAP and TRIMA take the cycle's values on the same edge | 0 |
+| AZ falls with VPIXEL at vpix_hi | 10 |
+| CRST falls, the comparator's coupling capacitors are released | 11 |
+| VPSEL rises, VPIXEL steps down to vpix_lo | 13 |
+| CMPCLK high, the comparator fires | 33 to 34 |
+| decision captured | 34 |
+| VPSEL falls | 35 |
+
+The cycles are two measurement reads at mid code (with and without the step), sixteen
+comparisons (five decisions of one straight and one swapped comparison each, then three of
+each on the last bit, decided by majority), and two measurement reads at the final code.
+The final code is the rounded mean of the two registers.
+
+The search covers a port mismatch of up to 31 codes less the comparator's effective offset in
+codes on either side. One code is about 0.087% of gain, or 0.56 mV at the comparator, so with
+no offset the span is about 2.7% either way. An offset of 7.5 mV (three times the comparator's
+2.5 mV rms target, about 13 codes) leaves about 1.5%, and one of 15 mV (about 27 codes) leaves
+about 0.35%. Beyond the span a register ends at 0 or 63, CLIP is asserted, and the
+code that is loaded gives the bank's full reach without cancelling the offset.
+
+## Performance
+
+The figures in the table below and in the model and logic tables come from `.ci/run` on
+commit 72d1c1b in a fresh clone, which
+ended SIGNOFF PASS for both configurations (signoff/yarix.toml and signoff/core.toml). The
+source column says what was simulated. "Extracted core" means the drawn CDS core's extracted
+netlist with the other blocks as schematics, which the sign-off labels "on the schematic"
+because those blocks have no layout.
+
+| row | limit | tt | slow | fast | source and bench |
+|---|---|---|---|---|---|
+| linear_range, FD swing covered (V) | at least 0.8 | 0.882 | 0.851 | 0.910 | extracted core, linearity |
+| inl, worse port (% FS) | at most 2 | 0.059 | 0.084 | 0.035 | extracted core, linearity |
+| read_noise, differential at FD (uV rms) | at most 700 | 294 | 261 | 339 | extracted core, noise (estimate from .noise) |
+| read_noise_stretch (uV rms) | at most 450 (stretch) | 294 | 261 | 339 | as read_noise |
+| settling to 0.1%, slower port (us) | at most 2 | 1.07 | 1.02 | 1.17 | extracted core, settling |
+| core_settling, core alone (us) | at most 2 | 0.68 | 0.74 | 0.65 | extracted core, core (signoff/core.toml) |
+| stability, phase margin (deg) | at least 60 | 86.2 | 88.4 | 85.0 | schematic OTA and network with the extracted wiring as loads, stability |
+| trim_mismatch, worst of 5 mismatch samples (%) | at most 0.5 | 0.061 | 0.080 | 0.081 | extracted core, whole channel with the controller, channel |
+| read_typical, read_corners, track_err_pct (% FS) | at most 3 | 0.86 | 1.02 | 0.70 | extracted core, channel |
+| power of the pair (uW) | at most 400 at tt | 236 | | | extracted core, channel |
+| dynamic_range (dB) | at least 60 | 68.9 | 69.9 | 67.6 | model, from the model bench's block runs at each corner |
+| model_agreement, full-scale difference (%) | at most 1 | 0.035 | 0.034 | 0.045 | model against a transistor read on the extracted core, model |
+| ripple_rejection at 1 kHz (dB) | at least 60 (stretch) | 112.4 | 111.9 | 115.6 | model, model |
+| logic_bench failures, cases | 0, at least 8 | 0 of 20 | | | RTL in Icarus around the model at tt parameters, logic |
+| logic_reset, unknown output bits | 0 | 0 | | | RTL in Icarus, logic |
+| flow_routed, violations | 0 | 0 | | | stock OpenROAD flow on sky130hd, flow |
+| flow_slack_slow, flow_slack_fast (ns) | at least 0 | | 0.162 | 0.282 | OpenSTA on the routed controller, one corner's Liberty at a time, 5% derate, flow |
+
+The worst slack at both corners is a hold (removal) figure. The setup slack at the 20 ns
+period is 13.06 ns at the slow Liberty and 15.01 ns at the fast one.
+
+### Model parameters
+
+The model bench (`model`) simulates the pixel with its column load, the extracted core at
+codes 0, 32 and 63, a full-scale column step, .noise of the pair in hold, VPIXEL's transfer and
+the comparator's input network at each corner, and writes these parameters for the model. The
+two ports come out alike, so one column is given where they agree.
+
+| parameter | tt | slow | fast |
+|---|---|---|---|
+| FD-to-output gain at code 32 | 1.7396 | 1.7359 | 1.7390 |
+| trim step (% a code) | 0.0874 | 0.0880 | 0.0865 |
+| FD capacitance, chord at full scale (fF) | 7.96 | 8.25 | 7.72 |
+| settling time constant (ns) | 79.4 | 83.0 | 77.5 |
+| slew rate (V/us) | 6.35 | 5.54 | 7.18 |
+| autozero release noise at FD (uV rms) | 124 | 111 | 143 |
+| VPIXEL transfer to FD, RST high | 1.006 | 1.012 | 1.002 |
+| VPIXEL transfer to FD, RST low in hold | 0.239 | 0.223 | 0.256 |
+| comparator coupling | 0.911 | 0.921 | 0.899 |
+| comparator noise (uV rms) | 407 | 374 | 438 |
+| Lorentzians in the noise fit | 6 | 6 | 5 |
+| worst fit error, 10 Hz to 100 MHz (dB) | 0.73 | 0.91 | 0.78 |
+| read noise at FD, model over 1024 reads (uV rms) | 286 | 256 | 334 |
+| read noise at FD, .noise estimate of the same circuit (uV rms) | 292 | 260 | 337 |
+| full-scale difference, model and transistors (mV) | 1398.7, 1398.2 | 1345.6, 1345.2 | 1441.9, 1441.2 |
+
+The model's read noise is each read's signal sample against its own autozero level, so the
+release noise is in it, as it is in the read_noise row.
+
+### Logic bench
+
+The logic bench (benches/logic_tb.sv) runs logic/ctrl.sv around the model with the typical
+parameters in model/parameters_tt.txt, noise off unless stated. Every expectation is computed
+from the parameters the bench loads. A case inside the span passes when the final code lies
+within one code of the match, the mismatch left is within 0.5% and CLIP stays low. Beyond the
+span CLIP must be asserted and the code must be the clamped mean of the two registers.
+
+| case | mismatch before trim | match code | final code | mismatch after trim | CLIP |
+|---|---|---|---|---|---|
+| typical | +0.001% | 32.00 | 32 | +0.001% | 0 |
+| port A gain +2% | +2.000% | 9.57 | 9 | -0.049% | 0 |
+| port A gain -2% | -2.000% | 55.38 | 55 | -0.031% | 0 |
+| comparator offset +15 mV, gain +2% | +2.000% | 9.57 | 18 | +0.753% | 1, beyond the span |
+| comparator offset +15 mV, gain -2% | -2.000% | 55.38 | 45 | -0.887% | 1, beyond the span |
+| comparator offset -15 mV, gain +2% | +2.000% | 9.57 | 18 | +0.753% | 1, beyond the span |
+| comparator offset -15 mV, gain -2% | -2.000% | 55.38 | 45 | -0.887% | 1, beyond the span |
+| comparator offset +15 mV | +0.001% | 32.00 | 32 | +0.001% | 0 |
+| comparator offset -15 mV | +0.001% | 32.00 | 32 | +0.001% | 0 |
+| comparator offset +7.5 mV, gain -1.5% | -1.500% | 49.45 | 49 | -0.037% | 1, beyond the span |
+| comparator offset -7.5 mV, gain +1.5% | +1.500% | 15.10 | 15 | -0.007% | 0 |
+| port A gain +1% | +1.000% | 20.68 | 20 | -0.059% | 0 |
+| gain +1%, port offsets +5 and -5 mV | +1.000% | 20.68 | 20 | -0.059% | 0 |
+| gain +1%, port offsets -5 and +5 mV | +1.000% | 20.68 | 20 | -0.059% | 0 |
+| noise on, gain +1% | +1.000% | 20.68 | 21 | +0.029% | 0 |
+| noise on, gain -1% | -1.000% | 43.58 | 43 | -0.049% | 0 |
+| beyond the span, port A high | | | 0 | +0.724% | 1 |
+| beyond the span, port A low | | | 63 | -0.760% | 1 |
+| reset in the middle of the search | +0.001% | 32.00 | 32 | +0.001% | 0 |
+| sequence order over a start-up and six reads | | | | | 0 faults |
+
+With 15 mV (about 27 codes) the span left is smaller than a 2% mismatch, so those four cases
+must raise CLIP, and they do. The case of 7.5 mV with -1.5% needs 31.1 codes of room above
+mid code and the bank has 31, so it lies just beyond the span as well. With the offset alone, both registers end 27 codes either side of
+the match and the mean lands on it. The noise cases are judged against 2.72 codes, taken from
+the 0.15% noise line of the trim budget. The reset test holds rst_n low with CMP unknown and
+found no unknown or floating output bit in 198 checks during reset and 9,212 after it.
+
+### Crossings
+
+Every bench was run once, outside CI, at the crossings that the specification's ranges allow
+(`make crossings`, signoff/crossings/crossings.toml), on the shielded core. Slow and cold is
+the slow corner itself. The channel runs are nominal, without mismatch samples.
+
+| figure (limit) | slow | ff, 3.0 V, 85 C | ss, 3.0 V, -20 C, passives low | ff, 3.6 V, 85 C, passives high |
+|---|---|---|---|---|
+| linearity.fd_span_v (at least 0.8) | 0.851 | 0.857 | 0.851 | 0.910 |
+| linearity.inl_pct (at most 2) | 0.084 | 0.063 | 0.084 | 0.036 |
+| settling.t_settle_us (at most 2) | 1.02 | 1.15 | 0.89 | 1.37 |
+| noise.vn_in_diff_uv (at most 700) | 261 | 344 | 292 | 302 |
+| stability.pm_deg (at least 60) | 88.4 | 85.2 | 86.2 | 87.0 |
+| channel.track_err_pct (at most 3) | 1.02 | 0.90 | 1.02 | 0.72 |
+| channel.mismatch_after_pct (at most 0.5) | 0.094 | 0.094 | 0.094 | 0.094 |
+| channel.p_pair_uw | 219 | 207 | 219 | 258 |
+
+The model bench and the flow were not run at the crossings.
+
+### Trim over the bank
+
+`make trim-range` runs the whole channel at tt with a port difference made in the testbench, a
+resistor from one column line to a source at that line's reset level (doc/design_review.rst).
+
+| case | mismatch before trim | mismatch after trim | code | CLIP |
+|---|---|---|---|---|
+| port A about 2% larger | 2.04% | 0.007% | 9 | 0 |
+| port A about 2% smaller | 2.00% | 0.047% | 55 | 0 |
+| port A about 6% larger, beyond the span | 6.47% | 3.51% | 0 | 1 |
+
+### Long model records
+
+These run outside CI on the model with the parameters in model/parameters_tt.txt, which
+`make model-parameters` wrote from the tt block runs. `make model-codes` and `make
+model-spectrum` were run on commit b1771c4 and `make model-ripple` on commit e6cb2fc, with the
+same parameters as the CI run above.
+
+| target | result at tt |
+|---|---|
+| `make model-codes` | for each of the 64 match codes the search ran with noise on. 36 ended exactly on the match, 26 one code off and 3 two codes off, and the worst mismatch left was 0.18%. CLIP rose for the matches at codes 1 and 63. For the match at code 0 the search ended at code 2, so neither register ended at the bank's end and CLIP stayed low. |
+| `make model-spectrum` | 32768 dark reads gave 292.4 uV rms against 293.9 uV from the fitted Lorentzians. Every band above 1 kHz agrees within 0.7 dB, and the band from about 100 to 800 Hz is 1.2 dB low. |
+| `make model-ripple` | rejection after trim from 132.4 dB at 100 Hz to 73.5 dB at 99 kHz, falling about 6 dB an octave (the ripple curve below) |
+
+## Curves
+
+The curves are drawn by doc/plot_datasheet.py (`make datasheet-curves`) from the records of the
+runs named under each one.
+
+![Port output against FD swing](curve_knee.png)
+
+Port A's output step against the FD swing, with both ports swept together to twice the
+full-scale charge, on the extracted core (`make knee`, benches/knee.sp). The dotted lines mark
+where the output leaves a band of 2% of full scale about the line fitted up to 0.8 V. This is
+the channel's real linear range, whereas the linearity bench stops at 1.1 times full-scale
+charge and reports the end of its sweep.
+
+| corner | linear to (V at FD) | margin over 0.8 V |
+|---|---|---|
+| tt | 1.30 | 0.50 |
+| slow | 1.14 | 0.34 |
+| fast | 1.45 | 0.65 |
+
+The sweep was run with `make knee` on commit 78ab196, whose cells, layout and decks are those
+of the CI run above.
+
+![INL](curve_inl.png)
+
+Deviation of each port's output from its least-squares line over the linearity bench's sweep,
+on the extracted core.
+
+![Settling](curve_settling.png)
+
+Port A's error after a full-scale transfer, from the settling bench, on the extracted core.
+
+![Noise](curve_noise.png)
+
+One port's hold noise referred to FD, from ngspice .noise of the pair in hold on the extracted
+core (half of the differential density), with the Lorentzians that the model bench fits to it.
+The model's noise is this sum of first-order filtered white processes, plus the sampled
+autozero release of each port.
+
+![Trim search](curve_trim.png)
+
+The start-up search in the whole channel at tt, from the channel bench's nominal run. Port A's
+trial code alternates between the straight and the swapped register. With identical ports and
+a comparator offset near zero, both registers take the same path and end at code 31.
+
+![Ripple](curve_ripple.png)
+
+Rejection of VPIXEL ripple (10 mV peak) at the difference after trim and CDS, and at port A
+alone, referred to FD, from the model with port A's gain 1% high before trim (`make
+model-ripple`). At 100 kHz the reads sample the ripple at half their own rate, so 99 kHz
+stands in for it.
+
+## Drawn core
+
+![Drawn core](cds_core_layout.png)
+
+The core (layout/cds_core.tcl) measures 280.0 um x 213.9 um (59,891 um2). Its capacitor array
+is a 12 x 20 table of the kit's cap_mim_m3_1 units, 5 um x 5 um: 178 units of the two
+amplifiers and a ring of 62 dummies. Every capacitor of two or more units is point-symmetric
+about the array's centre, and the ports interleave half-row by half-row. The summing nodes run
+on metal4 between vss shields, so no bank, bridge or column line reaches them. The extracted
+wiring adds 4,464 fF (capacitance only). The core passes DRC in the kit's KLayout deck and
+Magic's full rules and matches its schematic in LVS.
+
+## Known limits
+
+- Only the CDS core is drawn. The pixels, column loads, bias, VPIXEL select, comparator and
+  level shifters are schematic netlists with junction areas and estimated wire loads.
+- ngspice has no periodic noise analysis, and its devices are silent in a transient. The read
+  noise is an estimate from .noise of the pair in hold with the CDS transfer applied, plus the
+  sampled autozero release. The reset transistors, the autozero switches and any device whose
+  kit model gives a negative or undefined density are left out, and the noise bench names
+  each one in its log.
+- The search spans 31 codes less the comparator's effective offset on either side. A large
+  comparator offset narrows it (about 0.35% either way at 15 mV), and a mismatch beyond it
+  raises CLIP. With identical ports the search ends one code below the match, which leaves up
+  to 0.09%.
+- The comparator's offset was 2.0 mV rms over 20 fixed-seed samples at tt, against a target of
+  2.5 mV, so the margin is thin.
+- The model's two ports take the same block runs, which have no mismatch. Its ripple figure
+  therefore carries only the gain difference left after trim. VPIXEL reaches each port in hold
+  with a transfer of about 0.24 at FD, so a 1% difference of that transfer between the ports
+  would bring the rejection at 1 kHz to about 88 dB.
+- The model has no output limit and holds only inside the linear range above.
+- The model's comparator noise (about 0.4 mV rms) is the CRST release kT/C of both inputs plus
+  a first-order estimate of the input pair's thermal noise over its integration time. The
+  latch's regeneration noise and the pair's 1/f noise are left out.
+- Over 32768 dark reads (`make model-spectrum`) the model's read noise agrees with the fitted
+  Lorentzians within 0.7 dB above 1 kHz and falls 1.2 dB low between about 100 and 800 Hz.
+  The dip follows Icarus's $dist_normal sequence, which the model uses for its draws.
+- The transfer gate's feedthrough moves FD by about 31 mV in a dark read. It is alike in both
+  ports and cancels in the difference, and the model leaves it out.
+- The controller changes SWAP and TRIMA on the clock edge at which AZ and CRST rise.
+- The flow times each corner on its one nominal parasitic extraction. The worst hold figure
+  is the removal check of rst_n at the slow corner, with an input delay of at least 0.5 ns
+  assumed.
