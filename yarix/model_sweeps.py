@@ -10,16 +10,12 @@ import numpy as np
 from scipy.signal import welch
 
 from . import linearity, model_decks, model_record, model_runs
+from .bench_model import RIPPLE_AMPLITUDE, RIPPLE_GAIN_ERROR
+from .bench_noise import CDS_INTERVAL as HOLD_INTERVAL
 
 READ_PERIOD = 5e-6
 WORKERS = 4
 
-# Time from the noise stored at autozero release to the noise in the signal sample
-HOLD_INTERVAL = 2.7e-6
-
-# Ripple: port A's gain 1% high before the search, as in the model bench
-RIPPLE_AMPLITUDE = 0.01
-RIPPLE_GAIN_ERROR = 0.01
 # 99 kHz stands for 100 kHz. At exactly half the read rate every read sees the
 # ripple at the same two phases, so no sine fit can tell its amplitude.
 RIPPLE_FREQUENCIES = (100, 200, 500, 1e3, 2e3, 5e3, 1e4, 2e4, 5e4, 9.9e4)
@@ -165,15 +161,15 @@ def spectrum(values, compiled, folder):
 
 def ripple(values, compiled, folder):
     """Ripple on VPIXEL left at the differential output after trim, over frequency."""
-    rippled = variant(folder, "ripple", values, {"gain_a": values["gain_a"] * (1 + RIPPLE_GAIN_ERROR)},
-                      f"port A's gain {RIPPLE_GAIN_ERROR:.0%} high")
+    high = values | {"gain_a": values["gain_a"] * (1 + RIPPLE_GAIN_ERROR)}
+    rippled = variant(folder, "ripple", high, {}, f"port A's gain {RIPPLE_GAIN_ERROR:.0%} high")
 
     def one(frequency):
         count = max(1000, math.ceil(2 / (frequency * READ_PERIOD)))
         reads = model_runs.run(compiled, f"ripple{frequency:g}", rippled, count, 2,
                                ripple=(RIPPLE_AMPLITUDE, frequency), quiet_after_trim=True)["read"]
         code = int(reads["code"][0])
-        gain_a, gain_b = model_runs.port_gains(values | {"gain_a": values["gain_a"] * (1 + RIPPLE_GAIN_ERROR)}, code)
+        gain_a, gain_b = model_runs.port_gains(high, code)
         time = reads["time_us"] * 1e-6
         left = model_record.sine_amplitude(time, reads["post_a"] - reads["post_b"], frequency) / ((gain_a + gain_b) / 2)
         port = model_record.sine_amplitude(time, reads["post_a"], frequency) / gain_a
