@@ -55,10 +55,11 @@ Vrstn rstn 0 PWL(0 0 1u 0 1.005u {vddl})
 * Controller in d_cosim, bridged at the IP's own 1.8 V gates
 aadc [clk rstn cmp] [dclk drstn dcmp] logic_in
 .model logic_in adc_bridge(in_low = {0.3 * vddl} in_high = {0.7 * vddl})
-acosim [dclk drstn dcmp] [d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] null controller
+acosim [dclk drstn dcmp] [d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] null controller
 .model controller d_cosim simulation = "$ROOT/build/logic/ctrl_cosim.so"
-adac [d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
-+ [brst btx bsel baz bcrst bvpsel bswap bcmpclk btrima5 btrima4 btrima3 btrima2 btrima1 btrima0 sample cal clip] logic_out
+adac [d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
++ [brst btx bsel baz bcrst bvpsel bswap bcmpclk btrima5 btrima4 btrima3 btrima2 btrima1 btrima0 btrimah
++ sample cal clip] logic_out
 .model logic_out dac_bridge(out_low = 0 out_high = {vddl} t_rise = 5n t_fall = 5n)
 
 * Drive each gate through 1 kOhm
@@ -76,6 +77,7 @@ Rtrima3 btrima3 trima3 1k
 Rtrima2 btrima2 trima2 1k
 Rtrima1 btrima1 trima1 1k
 Rtrima0 btrima0 trima0 1k
+Rtrimah btrimah trimah 1k
 
 * Start the nodes that only the controller's reset defines
 * The controller's outputs are low until its first clock, so AZ, CRST and RST

@@ -27,8 +27,8 @@ Rhi bhi hi 1k
 Rlo lo 0 1k
 
 Xcore cola colb outa outb vref az azb
-+ hi lo lo hi lo hi lo hi lo hi lo hi
-+ hi lo lo hi lo hi lo hi lo hi lo hi
++ hi lo lo hi lo hi lo hi lo hi lo hi lo hi
++ hi lo lo hi lo hi lo hi lo hi lo hi lo hi
 + vbn vbnc vbp vbpc vdda 0 cds_core
 
 * Next stage and comparator coupling on each output

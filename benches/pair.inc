@@ -26,8 +26,8 @@ Xbias iref vbn vbnc vbp vbpc vdda 0 bias_gen
 * CDS core, both ports at mid code 32
 .include cells/cds_core.spice
 Xcore cola colb outa outb vref az azb
-+ hi lo lo hi lo hi lo hi lo hi lo hi
-+ hi lo lo hi lo hi lo hi lo hi lo hi
++ hi lo lo hi lo hi lo hi lo hi lo hi lo hi
++ hi lo lo hi lo hi lo hi lo hi lo hi lo hi
 + vbn vbnc vbp vbpc vdda 0 cds_core
 
 * Comparator input network and next stage as the outputs' load

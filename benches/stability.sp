@@ -4,10 +4,10 @@ Loop stability of the CDS amplifier, autozero and hold, both ports
 .include cells/ota_fc.spice
 .include cells/cds_net.spice
 * The loop-gain probe sits between ota_fc and cds_net, the two cells of cds_amp.
-.subckt cds_loop col out drive sum vref az azb t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b
+.subckt cds_loop col out drive sum vref az azb t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b th thb
 + vbn vbnc vbp vbpc vdda vss
 Xota vref sum drive vbn vbnc vbp vbpc vdda vss ota_fc
-Xnet col out sum vref az azb t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b vdda vss cds_net
+Xnet col out sum vref az azb t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b th thb vdda vss cds_net
 * Wiring of the drawn core
 * From the extracted cds_core at tt (make layout, then signoff extract): the
 * summing node's 197 fF and the output's 172 fF, split by what they face.
@@ -54,7 +54,7 @@ Vcolfull colfull 0 {vdd - 1.95}
 * Port A, autozero
 Rcol_az_a coldark col_az_a 20k
 Ccol_az_a col_az_a 0 150f
-Xloop_az_a col_az_a out_az_a drive_az_a sum_az_a vref high low high low low high low high low high low high low high
+Xloop_az_a col_az_a out_az_a drive_az_a sum_az_a vref high low high low low high low high low high low high low high low high
 + vbn vbnc vbp vbpc vdda 0 cds_loop
 Vinj_az_a out_az_a drive_az_a dc 0 ac 0
 Iinj_az_a 0 out_az_a dc 0 ac 0
@@ -63,7 +63,7 @@ Xload_az_a out_az_a vref vdda 0 out_load
 * Port A, hold at dark
 Rcol_hold_a coldark col_hold_a 20k
 Ccol_hold_a col_hold_a 0 150f
-Xloop_hold_a col_hold_a out_hold_a drive_hold_a sum_hold_a vref low high high low low high low high low high low high low high
+Xloop_hold_a col_hold_a out_hold_a drive_hold_a sum_hold_a vref low high high low low high low high low high low high low high low high
 + vbn vbnc vbp vbpc vdda 0 cds_loop
 Vinj_hold_a out_hold_a drive_hold_a dc 0 ac 0
 Iinj_hold_a 0 out_hold_a dc 0 ac 0
@@ -77,7 +77,7 @@ Rdcg_hold_a sum_hold_a dc_hold_a 1e10
 * Port A, hold at full scale
 Rcol_fs_a colfull col_fs_a 20k
 Ccol_fs_a col_fs_a 0 150f
-Xloop_fs_a col_fs_a out_fs_a drive_fs_a sum_fs_a vref low high high low low high low high low high low high low high
+Xloop_fs_a col_fs_a out_fs_a drive_fs_a sum_fs_a vref low high high low low high low high low high low high low high low high
 + vbn vbnc vbp vbpc vdda 0 cds_loop
 Vinj_fs_a out_fs_a drive_fs_a dc 0 ac 0
 Iinj_fs_a 0 out_fs_a dc 0 ac 0
@@ -89,7 +89,7 @@ Rdcg_fs_a sum_fs_a dc_fs_a 1e10
 * Port B, autozero
 Rcol_az_b coldark col_az_b 20k
 Ccol_az_b col_az_b 0 150f
-Xloop_az_b col_az_b out_az_b drive_az_b sum_az_b vref high low high low low high low high low high low high low high
+Xloop_az_b col_az_b out_az_b drive_az_b sum_az_b vref high low high low low high low high low high low high low high low high
 + vbn vbnc vbp vbpc vdda 0 cds_loop
 Vinj_az_b out_az_b drive_az_b dc 0 ac 0
 Iinj_az_b 0 out_az_b dc 0 ac 0
@@ -98,7 +98,7 @@ Xload_az_b out_az_b vref vdda 0 out_load
 * Port B, hold at dark
 Rcol_hold_b coldark col_hold_b 20k
 Ccol_hold_b col_hold_b 0 150f
-Xloop_hold_b col_hold_b out_hold_b drive_hold_b sum_hold_b vref low high high low low high low high low high low high low high
+Xloop_hold_b col_hold_b out_hold_b drive_hold_b sum_hold_b vref low high high low low high low high low high low high low high low high
 + vbn vbnc vbp vbpc vdda 0 cds_loop
 Vinj_hold_b out_hold_b drive_hold_b dc 0 ac 0
 Iinj_hold_b 0 out_hold_b dc 0 ac 0
@@ -110,7 +110,7 @@ Rdcg_hold_b sum_hold_b dc_hold_b 1e10
 * Port B, hold at full scale
 Rcol_fs_b colfull col_fs_b 20k
 Ccol_fs_b col_fs_b 0 150f
-Xloop_fs_b col_fs_b out_fs_b drive_fs_b sum_fs_b vref low high high low low high low high low high low high low high
+Xloop_fs_b col_fs_b out_fs_b drive_fs_b sum_fs_b vref low high high low low high low high low high low high low high low high
 + vbn vbnc vbp vbpc vdda 0 cds_loop
 Vinj_fs_b out_fs_b drive_fs_b dc 0 ac 0
 Iinj_fs_b 0 out_fs_b dc 0 ac 0

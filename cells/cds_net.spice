@@ -1,6 +1,6 @@
 * CDS capacitor and switch network
 
-.subckt cds_net col out sum vref az azb t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b vdda vss
+.subckt cds_net col out sum vref az azb t5 t5b t4 t4b t3 t3b t2 t2b t1 t1b t0 t0b th thb vdda vss
 
 * Sampling capacitor Cs, 16 Cu
 * Each unit is its own instance because the array draws each one and it
@@ -147,6 +147,16 @@ XMcol0n bit0 t0 col vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=
 XMcol0p bit0 t0b col vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMref0n bit0 t0b vref vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMref0p bit0 t0 vref vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+
+* Half step, a unit of half the area
+* It sits on the bridge like every bank bit. The controller loads it from the
+* lowest bit of the two registers' sum, so the trim lands within half a step of
+* the match. The MIM model's edge bias (0.15 um) makes it 0.515 of a unit.
+XChalf bridge bith sky130_fd_pr__cap_mim_m3_1 w=5 l=2.5
+XMcolhn bith th col vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMcolhp bith thb col vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMrefhn bith thb vref vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMrefhp bith th vref vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * Dummy unit
 * one unit, makes the bank 64 Cu

@@ -1,7 +1,7 @@
 * Yarix dual-port read-out channel
 
 .subckt channel vdda vddl vss vpix_hi vpix_lo iref vref pda pdb outa outb
-+ rst tx sel az crst vpsel swap cmpclk trima5 trima4 trima3 trima2 trima1 trima0 cmp
++ rst tx sel az crst vpsel swap cmpclk trima5 trima4 trima3 trima2 trima1 trima0 trimah cmp
 
 * Level shifters for every logic input
 Xls_rst rst rst_h rst_hb vdda vddl vss ls_up
@@ -18,6 +18,7 @@ Xls_trim3 trima3 ta3 ta3b vdda vddl vss ls_up
 Xls_trim2 trima2 ta2 ta2b vdda vddl vss ls_up
 Xls_trim1 trima1 ta1 ta1b vdda vddl vss ls_up
 Xls_trim0 trima0 ta0 ta0b vdda vddl vss ls_up
+Xls_trimh trimah tah tahb vdda vddl vss ls_up
 
 * Shared pixel rail
 Xvpix vpix_hi vpix_lo vpix vpsel_h vpsel_hb vdda vss vpix_sel
@@ -31,10 +32,10 @@ Xloadb colb vbn vbnc vss col_load
 * Shared bias
 Xbias iref vbn vbnc vbp vbpc vdda vss bias_gen
 
-* CDS amplifiers, port B held at mid code 32
+* CDS amplifiers, port B held at mid code 32 with its half step off
 Xcore cola colb outa outb vref az_h az_hb
-+ ta5 ta5b ta4 ta4b ta3 ta3b ta2 ta2b ta1 ta1b ta0 ta0b
-+ vdda vss vss vdda vss vdda vss vdda vss vdda vss vdda
++ ta5 ta5b ta4 ta4b ta3 ta3b ta2 ta2b ta1 ta1b ta0 ta0b tah tahb
++ vdda vss vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda
 + vbn vbnc vbp vbpc vdda vss cds_core
 
 * Comparator and its input network

@@ -8,10 +8,9 @@
 # its centroid is the centre. Port A takes the left half of the first row
 # inside the ring, the right half of the next and so on, and the right half
 # mirrors the left with the ports swapped, so a linear gradient in either
-# direction moves both gains alike. The single units (Cb, bit 0 and the
-# bank dummy) sit at the centre, mirrored between the ports.
-# The ring and the two spare cells are dummy units with both plates on vss,
-# which LVS drops.
+# direction moves both gains alike. The single units (Cb, bit 0, the half
+# step and the bank dummy) sit at the centre, mirrored between the ports.
+# The ring is dummy units with both plates on vss, which LVS drops.
 set placement {
     D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D
     D  5a 4a 5a 4a 5a 5a Sa Fa Sa Sb Fb Sb 5b 5b 4b 5b 4b 5b D
@@ -19,7 +18,7 @@ set placement {
     D  4a 5a 3a 5a 2a 3a Sa Fa Sa Sb Fb Sb 3b 2b 5b 3b 5b 4b D
     D  4b 5b 3b 5b 2b 3b Sb Fb Sb Sa Fa Sa 3a 2a 5a 3a 5a 4a D
     D  5a 4a 5a 4a 5a 5a 1a Ma Ca Cb Mb 1b 5b 5b 4b 5b 4b 5b D
-    D  5b 4b 5b 4b 5b 5b 1b D  0b 0a D  1a 5a 5a 4a 5a 4a 5a D
+    D  5b 4b 5b 4b 5b 5b 1b Hb 0b 0a Ha 1a 5a 5a 4a 5a 4a 5a D
     D  4a 5a 3a 5a 2a 3a Sa Fa Sa Sb Fb Sb 3b 2b 5b 3b 5b 4b D
     D  4b 5b 3b 5b 2b 3b Sb Fb Sb Sa Fa Sa 3a 2a 5a 3a 5a 4a D
     D  5a 4a 5a 4a 5a 5a Sa Fa Sa Sb Fb Sb 5b 5b 4b 5b 4b 5b D
@@ -38,6 +37,7 @@ set plates {
     2 {bridge% bit2%}
     1 {bridge% bit1%}
     0 {bridge% bit0%}
+    H {bridge% bith%}
     M {bridge% vref}
     D {vss vss}
 }
@@ -59,6 +59,8 @@ set switches {
     1 vref   bit1%  t%1b t%1
     1 col%   bit0%  t%0  t%0b
     1 vref   bit0%  t%0b t%0
+    1 col%   bith%  t%h  t%hb
+    1 vref   bith%  t%hb t%h
 }
 
 # Bus lines below the array, top first; a pair is split at the centre line
@@ -66,14 +68,17 @@ set switches {
 # see the same neighbours and neither sees a column line.
 set buses {
     vss vref shield bridgea shield bridgeb shield cola colb outa outb
-    bit5a bit5b bit4a bit4b bit3a bit3b bit2a bit2b bit1a bit1b bit0a bit0b
+    bit5a bit5b bit4a bit4b bit3a bit3b bit2a bit2b bit1a bit1b bit0a bit0b bitha bithb
     vdda az azb
     {ta5 tb5} {ta5b tb5b} {ta4 tb4} {ta4b tb4b} {ta3 tb3} {ta3b tb3b}
-    {ta2 tb2} {ta2b tb2b} {ta1 tb1} {ta1b tb1b} {ta0 tb0} {ta0b tb0b}
+    {ta2 tb2} {ta2b tb2b} {ta1 tb1} {ta1b tb1b} {ta0 tb0} {ta0b tb0b} {tah tbh} {tahb tbhb}
 }
 
 # Unit cell of the kit's generator, relative to its centre
 set unit_half {3.43 2.70}
+
+# Plate length of each letter that is not a whole unit
+set unit_length {H 2.5}
 set top_centre -0.73
 
 # Pitches and channels
@@ -161,7 +166,7 @@ proc exposed {nets others} {
 
 # Same net in the other port
 proc mirrored {net} {
-    if {[regexp {^(sum|col|out|bridge|bit[0-5])([ab])$} $net -> stem port]} {
+    if {[regexp {^(sum|col|out|bridge|bit[0-5h])([ab])$} $net -> stem port]} {
         return $stem[string map {a b b a} $port]
     }
     if {[regexp {^t([ab])(.*)$} $net -> port rest]} {
@@ -171,12 +176,14 @@ proc mirrored {net} {
 }
 
 # Place one unit capacitor with its centre at x y
-# Units right of the centre line are flipped, so the array mirrors.
-proc place_unit {name x y flip} {
+# Units right of the centre line are flipped, so the array mirrors. A
+# shorter plate keeps the unit's width and contacts, centred on the row.
+proc place_unit {name x y flip length} {
     global unit_half
     lassign $unit_half hx hy
+    set hy [expr {$hy - (5.0 - $length) / 2.0}]
     box values [um [expr {$x - $hx}]] [um [expr {$y - $hy}]] [um [expr {$x - $hx}]] [um [expr {$y - $hy}]]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 5 l 5 nx 1 ny 1
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 5 l $length nx 1 ny 1
     if {$flip < 0} {
         select cell $name
         sideways
@@ -256,7 +263,7 @@ proc route_device {name type width x side nets line_y y_base} {
 }
 
 proc cds_array_draw {} {
-    global placement switches buses unit_half top_centre
+    global placement switches buses unit_half unit_length top_centre
     global row_pitch track_pitch track_width track_gap_plate track_gap_capm track_gap_sum centre_gap
     global spine_x bus_pitch device_pitch switch_inner array_pins loose_ends
 
@@ -370,7 +377,9 @@ proc cds_array_draw {} {
             set x $column_x($column)
             set y $row_y($row)
             set flip $column_flip($column)
-            place_unit C${row}_$column $x $y $flip
+            set letter [string index $code 0]
+            set length [expr {[dict exists $unit_length $letter] ? [dict get $unit_length $letter] : 5}]
+            place_unit C${row}_$column $x $y $flip $length
             lassign [unit_nets $code] top bottom
 
             lappend jumpers $column [expr {$x + $flip * 2.3}] $y $bottom

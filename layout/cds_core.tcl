@@ -10,8 +10,8 @@ if {![info exists gds_path]} {
 # Ports in the schematic's order
 set core_ports {
     cola colb outa outb vref az azb
-    ta5 ta5b ta4 ta4b ta3 ta3b ta2 ta2b ta1 ta1b ta0 ta0b
-    tb5 tb5b tb4 tb4b tb3 tb3b tb2 tb2b tb1 tb1b tb0 tb0b
+    ta5 ta5b ta4 ta4b ta3 ta3b ta2 ta2b ta1 ta1b ta0 ta0b tah tahb
+    tb5 tb5b tb4 tb4b tb3 tb3b tb2 tb2b tb1 tb1b tb0 tb0b tbh tbhb
     vbn vbnc vbp vbpc vdda vss
 }
 

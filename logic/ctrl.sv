@@ -13,6 +13,7 @@ module ctrl (
     output logic       swap,
     output logic       cmpclk,
     output logic [5:0] trima,
+    output logic       trimh,
     output logic       sample,
     output logic       cal,
     output logic       clip
@@ -48,6 +49,7 @@ module ctrl (
     logic [4:0] comparison;
     logic       with_step;
     logic [5:0] straight_code, swapped_code, final_code;
+    logic       final_half;
     logic [2:0] bit_index;
     logic [6:0] code_sum;
     logic [1:0] straight_votes, swapped_votes;
@@ -68,9 +70,13 @@ module ctrl (
     logic keep_bit;
     assign keep_bit = swapped_turn ? cmp : ~cmp;
 
-    // Rounded mean of the two registers
+    // Mean of the two registers in half steps
+    // Both registers floor their crossings, so their sum plus one, read in half
+    // steps, lies within half a step of the match. Bits 6 to 1 load the bank and
+    // bit 0 the half-step element, which stays off during the search.
     assign code_sum   = {1'b0, straight_code} + {1'b0, swapped_code} + 7'd1;
     assign final_code = code_sum[6:1];
+    assign final_half = code_sum[0];
 
     // Sequencer
     always_ff @(posedge clk or negedge rst_n) begin
@@ -156,6 +162,7 @@ module ctrl (
             swap    <= 1'b0;
             cmpclk  <= 1'b0;
             trima   <= MID_CODE;
+            trimh   <= 1'b0;
             sample  <= 1'b0;
             cal     <= 1'b1;
         end else begin
@@ -170,6 +177,7 @@ module ctrl (
                 vpsel   <= 1'b0;
                 swap    <= 1'b0;
                 trima   <= MID_CODE;
+                trimh   <= 1'b0;
             end else if (calibrating) begin
                 pix_rst <= 1'b1;
                 az      <= tick < 6'(CAL_AZ_END);
@@ -179,10 +187,12 @@ module ctrl (
                 if (phase == SEARCH) begin
                     swap   <= swapped_turn;
                     trima  <= swapped_turn ? swapped_trial : straight_trial;
+                    trimh  <= 1'b0;
                     cmpclk <= tick >= 6'(CAL_FIRE) && tick <= 6'(CAL_CAPTURE);
                 end else begin
                     swap   <= 1'b0;
                     trima  <= phase == MEAS_MID ? MID_CODE : final_code;
+                    trimh  <= phase == MEAS_MID ? 1'b0 : final_half;
                     sample <= tick == 6'(CAL_SAMPLE_PRE) || tick == 6'(CAL_FIRE);
                 end
             end else begin
@@ -192,6 +202,7 @@ module ctrl (
                 vpsel   <= 1'b0;
                 swap    <= 1'b0;
                 trima   <= final_code;
+                trimh   <= final_half;
                 tx      <= tick >= 6'(READ_TX_START) && tick < 6'(READ_TX_END);
                 sample  <= tick == 6'(READ_SAMPLE_PRE) || tick == 6'(READ_SAMPLE);
             end

@@ -16,6 +16,7 @@ module channel_model #(
     input  logic       swap,
     input  logic       cmpclk,
     input  logic [5:0] trima,
+    input  logic       trimh,
     input  real        charge_a,
     input  real        charge_b,
     input  real        vpix_ripple,
@@ -31,6 +32,7 @@ module channel_model #(
     real c_fd_a, c_fd_b;
     real gain_a, gain_b;
     real trim_step_a, trim_step_b;
+    real half_step_a;
     real offset_a, offset_b;
     real vpix_reset_a, vpix_reset_b;
     real vpix_hold_a, vpix_hold_b;
@@ -69,6 +71,7 @@ module channel_model #(
             else if (name == "gain_b")       gain_b = value;
             else if (name == "trim_step_a")  trim_step_a = value;
             else if (name == "trim_step_b")  trim_step_b = value;
+            else if (name == "half_step_a")  half_step_a = value;
             else if (name == "offset_a")     offset_a = value;
             else if (name == "offset_b")     offset_b = value;
             else if (name == "vpix_reset_a") vpix_reset_a = value;
@@ -125,6 +128,7 @@ module channel_model #(
         offset_b = 0.0;
         trim_step_a = 0.0;
         trim_step_b = 0.0;
+        half_step_a = 0.0;
         for (index = 0; index < LORENTZIANS; index++) begin
             lorentz_rms_a[index] = 0.0;
             lorentz_rms_b[index] = 0.0;
@@ -142,10 +146,10 @@ module channel_model #(
     real vpix;
     always @* vpix = (vpsel ? -vpix_step : 0.0) + vpix_ripple;
 
-    // Port gains at their trim codes
+    // Port gains at their trim codes, port A with its half step
     real gain_now_a, gain_now_b;
     always @* begin
-        gain_now_a = gain_a * (1.0 + trim_step_a * (real'(trima) - PORT_B_CODE));
+        gain_now_a = gain_a * (1.0 + trim_step_a * (real'(trima) - PORT_B_CODE) + half_step_a * trimh);
         gain_now_b = gain_b;
     end
 

@@ -11,18 +11,19 @@ module model_tb;
     logic clk, rst_n;
     logic pix_rst, tx, sel, az, crst, vpsel, swap, cmpclk, sample, cal, clip, cmp;
     logic [5:0] trima;
+    logic trimh;
     real charge_a, charge_b, vpix_ripple;
     real out_a, out_b;
 
     ctrl controller (
         .clk(clk), .rst_n(rst_n), .cmp(cmp),
         .pix_rst(pix_rst), .tx(tx), .sel(sel), .az(az), .crst(crst), .vpsel(vpsel),
-        .swap(swap), .cmpclk(cmpclk), .trima(trima), .sample(sample), .cal(cal), .clip(clip)
+        .swap(swap), .cmpclk(cmpclk), .trima(trima), .trimh(trimh), .sample(sample), .cal(cal), .clip(clip)
     );
 
     channel_model model (
         .pix_rst(pix_rst), .tx(tx), .sel(sel), .az(az), .crst(crst), .vpsel(vpsel),
-        .swap(swap), .cmpclk(cmpclk), .trima(trima),
+        .swap(swap), .cmpclk(cmpclk), .trima(trima), .trimh(trimh),
         .charge_a(charge_a), .charge_b(charge_b), .vpix_ripple(vpix_ripple),
         .out_a(out_a), .out_b(out_b), .cmp(cmp)
     );

@@ -154,28 +154,30 @@ def test_lag_refuses_swapped_ports():
 
 # Whole-channel record
 
-def channel_record(lag_charge=(1.0, 0.0, 0.0, 0.0), residue=0.0138):
+def channel_record(lag_charge=(1.0, 0.0, 0.0, 0.0), residue=0.0138, final_a=0.7, half=False):
     """A record of the channel bench: calibration, six tracked reads and two lag reads."""
     qfs, gain = 6.4e-15, 1.4 / 6.4e-15
     pairs = [(0.95, 0.05), (0.05, 0.95), (0.70, 0.40), (0.40, 0.70), (0.55, 0.0), (0.0, 0.55),
              lag_charge[:2], lag_charge[2:]]
     time = np.arange(0, 120e-6, 10e-9)
-    record = {name: np.zeros(time.size) for name in bench_channel.TRIM_BITS + ["v(outa)", "v(outb)",
-              "v(sample)", "v(cal)", "v(clip)", "i(vlighta)", "i(vlightb)"]}
+    record = {name: np.zeros(time.size) for name in bench_channel.TRIM_BITS + [bench_channel.HALF_BIT,
+              "v(outa)", "v(outb)", "v(sample)", "v(cal)", "v(clip)", "i(vlighta)", "i(vlightb)"]}
     record["time"] = time
     record["v(trima5)"][:] = 1.8
+    if half:
+        record[bench_channel.HALF_BIT][:] = 1.8
     record["v(cal)"][time < 78e-6] = 1.8
     for name in bench_channel.SUPPLIES:
         record[f"i({name})"] = np.full(time.size, -10e-6)
     for name in bench_channel.SUPPLY_NODES.values():
         record[name] = np.full(time.size, 3.3)
 
-    # Calibration: steps of 0.7 V on both ports at mid code and at the final code
-    for cycle, step in enumerate((0.7, 0.0, 0.7, 0.0)):
+    # Calibration: steps of 0.7 V on both ports at mid code, then port A's own at the final code
+    for cycle, (step_a, step_b) in enumerate(((0.7, 0.7), (0.0, 0.0), (final_a, 0.7), (0.0, 0.0))):
         start = 10e-6 + cycle * 4e-6
         record["v(sample)"][(time >= start) & (time < start + 50e-9)] = 1.8
         record["v(sample)"][(time >= start + 2e-6) & (time < start + 2.05e-6)] = 1.8
-        for name in ("v(outa)", "v(outb)"):
+        for name, step in (("v(outa)", step_a), ("v(outb)", step_b)):
             record[name][(time >= start + 1e-6) & (time < start + 3e-6)] = step
 
     # Reads: light, then a step that carries the previous read's residue on port A
@@ -201,6 +203,28 @@ def test_channel_figures_of_a_known_record():
     assert figures["clip"] == 0
     assert figures["mismatch_after_pct"] == pytest.approx(0, abs=1e-9)
     assert figures["read0_dq_fc"] == pytest.approx(5.76, rel=0.01)
+
+
+@pytest.mark.parametrize("final_a, signed", [(0.7007, 0.1), (0.6993, -0.1)])
+def test_channel_mismatch_keeps_its_sign(final_a, signed):
+    figures = bench_channel.figures(channel_record(final_a=final_a), 1.8)
+    assert figures["mismatch_after_signed_pct"] == pytest.approx(signed, rel=1e-3)
+    assert figures["mismatch_after_pct"] == pytest.approx(abs(signed), rel=1e-3)
+    assert figures["mismatch_before_signed_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_channel_counts_the_half_step():
+    assert bench_channel.figures(channel_record(), 1.8)["trim_half_steps"] == 64
+    figures = bench_channel.figures(channel_record(half=True), 1.8)
+    assert figures["trim_half"] == 1
+    assert figures["trim_half_steps"] == 65
+
+
+def test_channel_refuses_a_record_without_the_half_step():
+    record = channel_record()
+    del record[bench_channel.HALF_BIT]
+    with pytest.raises(KeyError):
+        bench_channel.figures(record, 1.8)
 
 
 def test_channel_lag_doubles_with_twice_the_residue():

@@ -12,6 +12,7 @@ from . import lag, mismatch, records, tracking
 SUPPLIES = ["vdda", "vddl", "vpixhi", "vpixlo", "vref"]
 SUPPLY_NODES = {"vdda": "v(vdda)", "vddl": "v(vddl)", "vpixhi": "v(vpix_hi)", "vpixlo": "v(vpix_lo)", "vref": "v(vref)"}
 TRIM_BITS = [f"v(trima{bit})" for bit in range(5, -1, -1)]
+HALF_BIT = "v(trimah)"
 CALIBRATION_SAMPLES = 8
 TRACKED_READS = 6
 READS = TRACKED_READS + 2
@@ -59,13 +60,17 @@ def figures(record, logic_high):
         "step_b_mid_mv": step_mid[1] * 1e3,
         "step_a_final_mv": step_final[0] * 1e3,
         "step_b_final_mv": step_final[1] * 1e3,
-        "mismatch_before_pct": abs(mismatch.gain_mismatch_pct(*step_mid)),
-        "mismatch_after_pct": abs(mismatch.gain_mismatch_pct(*step_final)),
+        "mismatch_before_signed_pct": mismatch.gain_mismatch_pct(*step_mid),
+        "mismatch_after_signed_pct": mismatch.gain_mismatch_pct(*step_final),
     }
+    result["mismatch_before_pct"] = abs(result["mismatch_before_signed_pct"])
+    result["mismatch_after_pct"] = abs(result["mismatch_after_signed_pct"])
 
-    # Trim code and clip at the end of the run
+    # Trim code, its half step and clip at the end of the run
     bits = [record[name][-1] > threshold for name in TRIM_BITS]
     result["trim_code"] = int(sum(bit << (5 - index) for index, bit in enumerate(bits)))
+    result["trim_half"] = int(record[HALF_BIT][-1] > threshold)
+    result["trim_half_steps"] = 2 * result["trim_code"] + result["trim_half"]
     result["clip"] = int(record["v(clip)"][-1] > threshold)
 
     # Reads: light charge before each read against the differential output step
@@ -101,7 +106,7 @@ def figures(record, logic_high):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     logic_high = float(os.environ.get("SIGNOFF_VDDL", "1.8"))
-    needed = ["v(outa)", "v(outb)", "v(sample)", "v(cal)", "v(clip)", *TRIM_BITS,
+    needed = ["v(outa)", "v(outb)", "v(sample)", "v(cal)", "v(clip)", *TRIM_BITS, HALF_BIT,
               *(f"i({name})" for name in SUPPLIES), *SUPPLY_NODES.values(), "i(vlighta)", "i(vlightb)"]
     print(f"channel: reading {folder / 'channel.dat'}", file=sys.stderr)
     record = records.read_wrdata(folder / "channel.dat", needed=needed)

@@ -63,11 +63,10 @@ def gate(name, spans, high="{vdd}"):
     return f"V{name} b{name} 0 PWL({' '.join(points)})\nR{name} b{name} {name} 1k"
 
 
-def code_gates(code):
-    """Trim gate nets of one port at a code, most significant bit first."""
+def code_gates(code, half=0):
+    """Trim gate nets of one port at a code, most significant bit first, then the half step."""
     nets = []
-    for bit in range(5, -1, -1):
-        on = code >> bit & 1
+    for on in [code >> bit & 1 for bit in range(5, -1, -1)] + [half]:
         nets += ["hi", "lo"] if on else ["lo", "hi"]
     return " ".join(nets)
 
