@@ -26,13 +26,13 @@ def without(text, start):
 # Bench transcript
 
 def test_whole_bench_transcript(bench_text):
-    assert bench_logic.bench_figures(bench_text) == {"bench_failures": 0, "bench_cases": 20}
+    assert bench_logic.bench_figures(bench_text) == {"bench_failures": 0, "bench_cases": 29}
 
 
 def test_a_miss_counts_as_a_failure(bench_text):
     text = bench_text.replace("case typical: pass", "case typical: miss (final code off the match)")
     text = text.replace("result bench_failures 0", "result bench_failures 1")
-    assert bench_logic.bench_figures(text) == {"bench_failures": 1, "bench_cases": 20}
+    assert bench_logic.bench_figures(text) == {"bench_failures": 1, "bench_cases": 29}
 
 
 @pytest.mark.parametrize("line", ["result bench_cases", "result bench_failures", "plan "])
@@ -75,7 +75,8 @@ def test_reset_transcript(reset_text):
     assert bench_logic.reset_figures(reset_text) == {"reset_unknown_outputs": 0}
 
 
-@pytest.mark.parametrize("line", ["result reset_unknown_outputs", "result reset_checks_held", "result reset_checks_released"])
+@pytest.mark.parametrize("line", ["result reset_unknown_outputs", "result reset_checks_held", "result reset_checks_released",
+                                  "result reset_calibration_ended", "result reset_read_samples", "result reset_unknown_state"])
 def test_reset_missing_line_is_refused(reset_text, line):
     with pytest.raises(bench_logic.ResultError):
         bench_logic.reset_figures(without(reset_text, line))
@@ -84,6 +85,24 @@ def test_reset_missing_line_is_refused(reset_text, line):
 def test_reset_garbled_line_is_refused(reset_text):
     with pytest.raises(bench_logic.ResultError):
         bench_logic.reset_figures(reset_text.replace("result reset_unknown_outputs 0", "result reset_unknown_outputs none"))
+
+
+def test_reset_counts_unknown_state(reset_text):
+    text = reset_text.replace("result reset_unknown_state 0", "result reset_unknown_state 6")
+    text = text.replace("result reset_unknown_outputs 0", "result reset_unknown_outputs 6")
+    assert bench_logic.reset_figures(text) == {"reset_unknown_outputs": 6}
+
+
+def test_reset_state_must_lie_within_the_total(reset_text):
+    with pytest.raises(bench_logic.ResultError, match="more unknown state"):
+        bench_logic.reset_figures(reset_text.replace("result reset_unknown_state 0", "result reset_unknown_state 2"))
+
+
+@pytest.mark.parametrize("old, new", [("result reset_calibration_ended 1", "result reset_calibration_ended 0"),
+                                      ("result reset_read_samples 6", "result reset_read_samples 0")])
+def test_reset_of_a_controller_that_never_runs_is_refused(reset_text, old, new):
+    with pytest.raises(bench_logic.ResultError, match="did not finish calibration"):
+        bench_logic.reset_figures(reset_text.replace(old, new))
 
 
 def test_reset_without_checks_is_refused(reset_text):

@@ -16,7 +16,8 @@ RESET_TEST = "benches/logic_reset_tb.sv"
 PARAMETERS = "model/parameters_tt.txt"
 SEED = 1
 MINUTES = 5
-OUTPUT_BITS = 17
+OUTPUT_BITS = 18
+STATE_BITS = 38
 
 PLAN = re.compile(r"plan (\d+) cases")
 VERDICT = re.compile(r"case (\w+): (pass|miss)(?: \(.+\))?")
@@ -86,13 +87,22 @@ def bench_figures(text):
 
 
 def reset_figures(text):
-    """reset_unknown_outputs, refused unless outputs were checked both in reset and after it."""
+    """reset_unknown_outputs, the unknown output and state bits.
+
+    Refused unless outputs were checked both in reset and after it, and the
+    controller finished its calibration and sampled reads after the release.
+    """
     found = results(text)
-    needed(found, ["reset_checks_held", "reset_checks_released", "reset_unknown_outputs"])
+    needed(found, ["reset_checks_held", "reset_checks_released", "reset_calibration_ended", "reset_read_samples",
+                   "reset_unknown_state", "reset_unknown_outputs"])
     if found["reset_checks_held"] == 0 or found["reset_checks_released"] == 0:
         raise ResultError("the reset test checked no outputs in reset or none after it")
-    if found["reset_unknown_outputs"] > OUTPUT_BITS:
-        raise ResultError(f"{found['reset_unknown_outputs']} unknown outputs of {OUTPUT_BITS}")
+    if found["reset_calibration_ended"] != 1 or found["reset_read_samples"] == 0:
+        raise ResultError("the controller did not finish calibration and sample reads after reset")
+    if found["reset_unknown_state"] > STATE_BITS or found["reset_unknown_outputs"] > OUTPUT_BITS + STATE_BITS:
+        raise ResultError(f"{found['reset_unknown_outputs']} unknown bits of {OUTPUT_BITS} outputs and {STATE_BITS} state")
+    if found["reset_unknown_state"] > found["reset_unknown_outputs"]:
+        raise ResultError("more unknown state bits than unknown bits in all")
     return {"reset_unknown_outputs": found["reset_unknown_outputs"]}
 
 
