@@ -148,11 +148,13 @@ XMcol0p bit0 t0b col vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 p
 XMref0n bit0 t0b vref vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMref0p bit0 t0 vref vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
-* Half step, a unit of half the area
+* Half step, a short unit
 * It sits on the bridge like every bank bit. The controller loads it from the
-* lowest bit of the two registers' sum, so the trim lands within half a step of
-* the match. The MIM model's edge bias (0.15 um) makes it 0.515 of a unit.
-XChalf bridge bith sky130_fd_pr__cap_mim_m3_1 w=5 l=2.5
+* lowest bit of the two registers' sum, so the loaded code lies within the
+* larger of the half step and the step less the half step from the match. Its
+* length makes it half of the largest step, the carry into bit 5, which the
+* extracted bank wiring makes about 10% larger than the mean step.
+XChalf bridge bith sky130_fd_pr__cap_mim_m3_1 w=5 l=2.65
 XMcolhn bith th col vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMcolhp bith thb col vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XMrefhn bith thb vref vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3

@@ -78,7 +78,7 @@ set buses {
 set unit_half {3.43 2.70}
 
 # Plate length of each letter that is not a whole unit
-set unit_length {H 2.5}
+set unit_length {H 2.65}
 set top_centre -0.73
 
 # Pitches and channels
