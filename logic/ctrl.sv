@@ -73,10 +73,11 @@ module ctrl (
     // Mean of the two registers in half steps
     // Both registers floor their crossings, so their sum plus one, read in half
     // steps, lies within half a step of the match. Bits 6 to 1 load the bank and
-    // bit 0 the half-step element, which stays off during the search.
+    // bit 0 the half-step element, which stays off during the search. With both
+    // registers at 0 the half step stays off too, so the bank keeps its reach.
     assign code_sum   = {1'b0, straight_code} + {1'b0, swapped_code} + 7'd1;
     assign final_code = code_sum[6:1];
-    assign final_half = code_sum[0];
+    assign final_half = code_sum[0] && code_sum != 7'd1;
 
     // Sequencer
     always_ff @(posedge clk or negedge rst_n) begin

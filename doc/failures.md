@@ -127,6 +127,16 @@ sat 0.36 um below a sheet wider than 3 um, which needs 0.4 um. The step moved to
 sheet. A later metal3 fill under the centre touched the sheets at one corner only, which failed
 width and spacing, so it now overlaps them by 1 um.
 
+**A half-area half step left 0.049% in the nominal runs.** The first half step was a unit of
+half the area (W 5 um, L 2.5 um), half of the bank's mean step. With identical ports the match
+lies at about code 31.995 (port A is 0.0027 mV larger at code 32 on the extracted core), both
+registers end at 31, and the controller loads 31 and the half step. On the extracted core the
+carry from code 31 to 32 is 0.67 mV at the comparator against 0.56 to 0.61 mV for the other
+steps, so a half step of 0.318 mV left 0.35 mV, -0.049% at tt (`signoff sim signoff/yarix.toml
+channel --corner tt --samples 0`). The loaded code lies within the larger of the half step and
+the step less the half step, so the half step is now half of the largest step (L 2.65 um), and
+the same run leaves -0.047%.
+
 ## Benches
 
 **The channel bench's initial conditions missed the bridge nodes.** After the capacitor network
