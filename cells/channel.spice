@@ -48,4 +48,6 @@ Cwire_vpix vpix vss 100f
 * outputs to the comparator input network
 Cwire_outa outa vss 30f
 Cwire_outb outb vss 30f
+* comparator decision into the logic
+Cwire_cmp cmp vss 20f
 .ends

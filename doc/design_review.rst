@@ -44,11 +44,12 @@ plan now carries, and the bench or run that shows the fix holding.
      - Comparator input pair of 8 um x 4 um and latch devices of at least
        2 um x 1 um. The controller raises CLIP when a register ends at 0 or 63.
      - Channel bench (mismatch_after_pct, clip) and its fixed-seed mismatch run,
-       and the trim_range runs below, which move the match to codes 10 and 54
-       and beyond the span. The logic bench's cases with comparator offsets of
-       plus and minus 15 mV, alone and with a mismatch of plus and minus 2% in
-       both orders of sign. With 15 mV (23 codes) a 2% mismatch lies beyond the
-       span, and CLIP is asserted.
+       the trim_range runs below, which move the match to codes 8.5 and 55.5
+       and beyond the span, and the comparator's own row (comparator_offset).
+       The logic bench's cases with comparator offsets of plus and minus 15 mV,
+       alone and with a mismatch of plus and minus 2% in both orders of sign.
+       With the tt parameters 15 mV is about 27 codes, so a 2% mismatch lies
+       beyond the span and CLIP is asserted.
    * - R4
      - Each comparison also carries the ports' read noise, about one code at the
        comparator, which the trim budget had left out. Transient runs carry no
@@ -56,9 +57,10 @@ plan now carries, and the bench or run that shows the fix holding.
      - Degrades the trim margin
      - The last decision of each register is a majority of three comparisons, and
        the budget carries 0.15% for noise at 3 sigma
-     - The majority vote in the controller (logic/ctrl.sv), and the logic
-       bench's cases with the model's noise switched on, judged against a
-       tolerance of 2.61 codes taken from the budget's noise line.
+     - The majority vote in the controller (logic/ctrl.sv), the logic bench's
+       cases that force the three votes on the last bit (D3 below), and its
+       cases with the model's noise switched on, judged against half a step
+       plus 1.72 codes, the budget's 0.15% noise line at the tt trim step.
    * - R5
      - The noise budget gave the OTA 70 uV and the autozero release 115 uV at FD.
        Recomputed at fast they are about 154 and 146 uV, hidden by a 200 uV SF line.
