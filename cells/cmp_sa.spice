@@ -5,10 +5,13 @@
 * Integrate on the input pair
 * clocked tail, pulls the pair sources down within a nanosecond
 XMtail tail clk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-* 8 um x 4 um, sets most of the offset
-XMinp integm inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
-* 8 um x 4 um, sets most of the offset
-XMinn integp inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+* Input pair of 8 um x 4 um each, which sets most of the offset
+* Each side is two 4 um halves on one diagonal of the drawn common-centroid
+* quad, so each half keeps its own mismatch draw.
+XMinp1 integm inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMinp2 integm inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMinn1 integp inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMinn2 integp inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 
 * Regenerate in the cross-coupled pair
 * 4 um x 2 um, keeps latch offset small beside the pair
@@ -43,11 +46,4 @@ XMcmpn cmp outm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=
 XMdummyp dummy outp vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 * copy of the cmp inverter
 XMdummyn dummy outp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-
-* Wire load estimate
-Cwire_outm outm vss 5f
-Cwire_outp outp vss 5f
-Cwire_dummy dummy vss 2f
-* route into the logic
-Cwire_cmp cmp vss 20f
 .ends

@@ -371,6 +371,32 @@ def test_strongarm_noise_refuses_a_missing_spectrum(tmp_path):
         bench_model.strongarm_noise(tmp_path, "pair_gm = 8.8e-05\n", {"t_int": 1e-9})
 
 
+COMPARATOR = """.subckt cmp_sa inp inn clk cmp vdda vddl vss
+XMtail tail clk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+{pair}
+.ends
+"""
+HALVES = """XMinp1 integm inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMinp2 integm inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
+XMinn1 integp inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9"""
+
+
+@pytest.mark.parametrize("pair", [HALVES, "XMinp integm inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=18 ps=18"])
+def test_input_device_joins_the_halves(tmp_path, pair):
+    print("model bench: the comparator's input device is the sum of its drawn halves")
+    (tmp_path / "cmp_sa.spice").write_text(COMPARATOR.format(pair=pair))
+    line = bench_model.input_device(tmp_path / "cmp_sa.spice").split()
+    assert line[:6] == ["Xpair", "d", "g", "s", "0", "sky130_fd_pr__nfet_g5v0d10v5"]
+    assert dict(field.split("=") for field in line[6:]) == {"w": "8", "l": "4", "ad": "4", "as": "4", "pd": "18", "ps": "18"}
+
+
+@pytest.mark.parametrize("pair", ["", HALVES.replace("w=4 l=4 ad=2", "w=4 l=2 ad=2", 1), HALVES.replace("w=4", "w=4u", 1)])
+def test_input_device_refuses_a_missing_or_unequal_pair(tmp_path, pair):
+    (tmp_path / "cmp_sa.spice").write_text(COMPARATOR.format(pair=pair))
+    with pytest.raises(bench_model.BenchError):
+        bench_model.input_device(tmp_path / "cmp_sa.spice")
+
+
 def calibration_log(folder, admittance=True):
     text = "step 0.807 1.507 0.806 1.506 0.799 1.436 0.799 1.429\n"
     if admittance:

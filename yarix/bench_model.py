@@ -180,14 +180,29 @@ def calibration_figures(folder, text, window, gains):
 
 
 def input_device(path):
-    """The comparator's input device line, renamed for the noise deck."""
+    """The comparator's input device line, renamed for the noise deck.
+
+    The drawn comparator splits XMinp into halves (XMinp1, XMinp2), which are
+    joined here into one device of their total width and junctions.
+    """
     circuits = netlist.subcircuits(Path(path).read_text(errors="replace"))
     if "cmp_sa" not in circuits:
         raise BenchError("the netlist has no cmp_sa")
-    for fields in circuits["cmp_sa"][1]:
-        if fields[0].lower() == "xminp":
-            return " ".join(["Xpair", "d", "g", "s", "0", *fields[5:]])
-    raise BenchError("cmp_sa has no input device XMinp")
+    halves = [fields for fields in circuits["cmp_sa"][1] if re.fullmatch(r"xminp\d*", fields[0].lower())]
+    if not halves:
+        raise BenchError("cmp_sa has no input device XMinp")
+    sizes = [dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field) for fields in halves]
+    if len({fields[5].lower() for fields in halves}) > 1 or len({size.get("l") for size in sizes}) > 1:
+        raise BenchError("the halves of XMinp differ in model or length")
+    try:
+        joined = {key: sum(float(size[key]) for size in sizes)
+                  for key in ("w", "ad", "as", "pd", "ps") if all(key in size for size in sizes)}
+    except ValueError as error:
+        raise BenchError(f"XMinp has a size that is not a plain number: {error}") from None
+    if "w" not in joined:
+        raise BenchError("XMinp has no w")
+    parameters = [f"{key}={joined[key]:g}" if key in joined else f"{key}={value}" for key, value in sizes[0].items()]
+    return " ".join(["Xpair", "d", "g", "s", "0", halves[0][5], *parameters])
 
 
 def strongarm_noise(folder, text, window):
