@@ -23,17 +23,25 @@ $(COSIM): $(LOGIC_SOURCES)
 		ngspice vlnggen $(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	@test -f $@ || (cat build/logic/vlnggen.log; echo "vlnggen wrote no $@"; exit 1)
 
-# Draw the CDS core in Magic
+# Draw the CDS core and the comparator in Magic
 LAYOUT_SOURCES := layout/cds_core.tcl layout/cds_array.tcl layout/ota_fc.tcl
 CORE_GDS := build/layout/cds_core.gds
+CMP_GDS := build/layout/cmp_sa.gds
 
-layout: $(CORE_GDS)
+layout: $(CORE_GDS) $(CMP_GDS)
 
 $(CORE_GDS): $(LAYOUT_SOURCES)
 	@mkdir -p build/layout
 	CDS_CORE_GDS=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		layout/cds_core.tcl > build/layout/cds_core.log 2>&1 || (cat build/layout/cds_core.log; exit 1)
 	@grep "^cds_core:" build/layout/cds_core.log
+	@test -f $@ || (echo "magic wrote no $@"; exit 1)
+
+$(CMP_GDS): layout/cmp_sa.tcl
+	@mkdir -p build/layout
+	CMP_SA_GDS=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/cmp_sa.tcl > build/layout/cmp_sa.log 2>&1 || (cat build/layout/cmp_sa.log; exit 1)
+	@grep "^cmp_sa:" build/layout/cmp_sa.log
 	@test -f $@ || (echo "magic wrote no $@"; exit 1)
 
 # Draw the core's PNG for the documents, with the Python that has klayout
