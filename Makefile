@@ -44,9 +44,9 @@ $(CMP_GDS): layout/cmp_sa.tcl
 	@grep "^cmp_sa:" build/layout/cmp_sa.log
 	@test -f $@ || (echo "magic wrote no $@"; exit 1)
 
-# Draw the core's PNG for the documents, with the Python that has klayout
-layout-png: $(CORE_GDS)
-	$${PYTHON_EXE:-python3} doc/plot_layout.py $(CORE_GDS) doc/cds_core_layout.png
+# Draw the core and the comparator at one scale for the documents, with the Python that has klayout
+layout-png: $(CORE_GDS) $(CMP_GDS)
+	$${PYTHON_EXE:-python3} doc/plot_layout.py $(CORE_GDS) $(CMP_GDS) doc/drawn_layout.png
 
 # Run the logic bench and the reset test in Icarus
 logic-bench:

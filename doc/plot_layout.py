@@ -1,8 +1,8 @@
-"""Draw the core's GDS as a PNG for the documents
+"""Draw the drawn blocks' GDS side by side, at one scale, as a PNG for the documents
 
-Generated figure: doc/cds_core_layout.png is written by this script from
-build/layout/cds_core.gds (make layout-png). It runs under the Python that
-carries the klayout module ($PYTHON_EXE).
+Generated figure: doc/drawn_layout.png is written by this script from
+build/layout/cds_core.gds and build/layout/cmp_sa.gds (make layout-png). It
+runs under the Python that carries the klayout module ($PYTHON_EXE).
 """
 
 import os
@@ -13,31 +13,54 @@ import klayout.db as db
 import klayout.lay as lay
 
 WIDTH = 900
+GAP_UM = 20.0
+DEFAULT_GDS = [Path("build/layout/cds_core.gds"), Path("build/layout/cmp_sa.gds")]
+DEFAULT_PNG = Path("doc/drawn_layout.png")
 
 
-def render(gds, png, layers, box):
+def sheet(files):
+    """One layout that places each file's top cell left to right, bottoms aligned."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("drawn_blocks")
+    x = 0.0
+    for gds in files:
+        source = db.Layout()
+        source.read(str(gds))
+        block = source.top_cell()
+        box = block.dbbox()
+        copy = layout.create_cell(block.name)
+        copy.copy_tree(block)
+        top.insert(db.DCellInstArray(copy.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        print(f"plot_layout: {block.name} is {box.width():.2f} um x {box.height():.2f} um, placed at x = {x:.1f} um")
+        x += box.width() + GAP_UM
+    return layout, top
+
+
+def render(layout, top, png, layers):
     view = lay.LayoutView()
-    view.load_layout(str(gds), True)
+    index = view.show_layout(layout, True)
+    view.active_cellview().cell = top
     view.load_layer_props(str(layers))
     view.max_hier()
     view.zoom_fit()
+    box = top.dbbox()
     height = int(WIDTH * box.height() / box.width()) + 40
     view.save_image(str(png), WIDTH, height)
+    del index
 
 
 def main():
-    gds = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/cds_core.gds")
-    png = Path(sys.argv[2] if len(sys.argv) > 2 else "doc/cds_core_layout.png")
+    arguments = [Path(argument) for argument in sys.argv[1:]]
+    png = arguments.pop() if arguments and arguments[-1].suffix == ".png" else DEFAULT_PNG
+    files = arguments or DEFAULT_GDS
     layers = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-    if not gds.is_file():
-        sys.exit(f"plot_layout: no {gds}; run make layout first")
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    box = top.dbbox()
-    print(f"plot_layout: {top.name} is {box.width():.2f} um x {box.height():.2f} um")
-    print(f"plot_layout: drawing {gds} into {png}")
-    render(gds, png, layers, box)
+    for gds in files:
+        if not gds.is_file():
+            sys.exit(f"plot_layout: no {gds}; run make layout first")
+    layout, top = sheet(files)
+    print(f"plot_layout: drawing {', '.join(map(str, files))} into {png}")
+    render(layout, top, png, layers)
 
 
 if __name__ == "__main__":

@@ -311,9 +311,9 @@ alone, referred to FD, from the model with port A's gain 1% high before trim (`m
 model-ripple`). At 100 kHz the reads sample the ripple at half their own rate, so 99 kHz
 stands in for it.
 
-## Drawn core
+## Drawn blocks
 
-![Drawn core](cds_core_layout.png)
+![Drawn core and comparator, at one scale](drawn_layout.png)
 
 The core (layout/cds_core.tcl) measures 280.0 um x 213.9 um (59,891 um2). Its capacitor array
 is a 12 x 20 table of the kit's cap_mim_m3_1 units, 5 um x 5 um: 178 units of the two
@@ -323,10 +323,24 @@ on metal4 between vss shields, so no bank, bridge or column line reaches them. T
 wiring adds 4,464 fF (capacitance only). The core passes DRC in the kit's KLayout deck and
 Magic's full rules and matches its schematic in LVS.
 
+The comparator (layout/cmp_sa.tcl) measures 40.0 um x 41.9 um (1,676 um2) at the slice pitch.
+Its input pair is a common-centroid quad of 4 um x 4 um halves between four dummies, and the
+latch, the precharge devices and the two output inverters mirror about the centre line. The
+vss, vdda and vddl rails run the full width on metal1, so copies abut left to right, and inp,
+inn and clk enter on metal3 at the bottom edge while cmp leaves at the top. The comparator has
+its own sign-off (signoff/comparator.toml), which runs the offset bench on the extracted cell.
+
+| Corner | Worst offset | rms over 20 samples | Signed range |
+|---|---|---|---|
+| tt | 4.02 mV | 1.86 mV | -2.32 mV to +4.02 mV |
+| slow | 3.86 mV | 1.75 mV | -3.46 mV to +3.86 mV |
+| fast | 5.07 mV | 2.10 mV | -2.91 mV to +5.07 mV |
+
 ## Known limits
 
-- Only the CDS core is drawn. The pixels, column loads, bias, VPIXEL select, comparator and
-  level shifters are schematic netlists with junction areas and estimated wire loads.
+- Only the CDS core and the comparator are drawn. The pixels, column loads, bias, VPIXEL
+  select, comparator input and level shifters are schematic netlists with junction areas and
+  estimated wire loads, and the channel benches still take the comparator's schematic.
 - ngspice has no periodic noise analysis, and its devices are silent in a transient. The read
   noise is an estimate from .noise of the pair in hold with the CDS transfer applied, plus the
   sampled autozero release. The reset transistors, the autozero switches and any device whose
@@ -336,8 +350,8 @@ Magic's full rules and matches its schematic in LVS.
   comparator offset narrows it (about 0.35% either way at 15 mV), and a mismatch beyond it
   raises CLIP. With identical ports the search ends one code below the match, which leaves up
   to 0.09%.
-- The comparator's offset was 2.0 mV rms over 20 fixed-seed samples at tt, against a target of
-  2.5 mV, so the margin is thin.
+- The drawn comparator's offset is 1.75 mV to 2.10 mV rms over 20 fixed-seed samples at the
+  three corners, against a target of 2.5 mV, so the margin is thin.
 - The model's two ports take the same block runs, which have no mismatch. Its ripple figure
   therefore carries only the gain difference left after trim. VPIXEL reaches each port in hold
   with a transfer of about 0.24 at FD, so a 1% difference of that transfer between the ports
