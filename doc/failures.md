@@ -127,6 +127,33 @@ sat 0.36 um below a sheet wider than 3 um, which needs 0.4 um. The step moved to
 sheet. A later metal3 fill under the centre touched the sheets at one corner only, which failed
 width and spacing, so it now overlaps them by 1 um.
 
+## Drawn comparator
+
+**The first comparator came out 200 times too small.** The script divided the generator's
+FIXED_BBOX by 200 as if it were in internal units, but Magic reports it in the units set at the
+time, which were microns. The ring sizes are now read as they come.
+
+**Abutted device rings broke the high-voltage implant spacing.** Two nfet_g5v0d10v5 cells placed
+ring on ring left their HVNTM layers 0.68 um apart (0.7 um needed), and pfets of different
+heights overlapped their tap rings partly. Every device now keeps 1 um between ring lines. The
+vdda pfets share one n-well drawn over them, because separate wells would need 2 um between
+them and the row would not fit beside the vddl inverters.
+
+**Contact spacing errors at the ring corners.** Ring vias on the top or bottom side as well as
+the left and right sides crowded the corners (mcon.2, met1.1), as in the core's OTA. The rings
+carry metal1 on their left and right sides only, and the vss lines and the vdda rail meet the
+ends of those sides.
+
+**The tail's vss stub stopped 0.115 um short of the ring's metal.** Without the ring's bottom
+vias, the ring side's metal1 starts above the ring line. The stub now reaches 0.3 um past it.
+
+**The extracted comparator had a systematic offset of -0.86 mV.** The schematic's was -0.001 mV.
+In the lower quad row both integrating nodes cross the pair, integm's track 1 um above the centre
+and integp's 1 um below, and integp extracted 0.09 fF more to vss. The offset moves by about
+11 mV per fF of difference between the two nodes. Swapping the two tracks gave +0.27 mV, and
+integm's track 0.9 um below the centre with integp's 1 um above balances the nodes within 0.02 fF,
+which leaves -0.03 mV at tt, +0.05 mV at slow and -0.13 mV at fast.
+
 ## Benches
 
 **The channel bench's initial conditions missed the bridge nodes.** After the capacitor network
@@ -138,6 +165,14 @@ cds_net.
 bridge nodes by their schematic paths, which the flat extracted netlist names xampa_sum and
 xampa_xnet_bridge. The operating point then failed into a transient start and the run was void.
 The .ic now uses the extracted names.
+
+**The comparator bench never saw its decision flip.** In ngspice's control language `>` and `<`
+redirect output and input, so `let expected = $bound > 0` wrote a file and left the bound
+itself in the vector. The deck compares with `gt` and `lt`.
+
+**The locked offset row sampled the typical corner only.** A row with samples and no corners
+runs its samples at tt alone. signoff/comparator.toml adds a row with the same figure and limit
+over the same 20 seeds at tt, slow and fast.
 
 ## Controller flow
 
