@@ -108,10 +108,11 @@ datasheet-curves:
 	$(PYTHON) doc/plot_datasheet.py --spec $(SPEC) --knee build/signoff/datasheet.sim.knee/spec \
 		--ripple build/model/ripple/ripple.txt --out doc
 
-# Run the whole sign-off, the channel and then the drawn core
+# Run the whole sign-off, the channel and then the drawn core and comparator
 signoff: logic layout
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
+	signoff run signoff/comparator.toml
 
 clean:
 	rm -rf build
