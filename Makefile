@@ -23,11 +23,12 @@ $(COSIM): $(LOGIC_SOURCES)
 		ngspice vlnggen $(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	@test -f $@ || (cat build/logic/vlnggen.log; echo "vlnggen wrote no $@"; exit 1)
 
-# Draw the CDS core in Magic
+# Draw the CDS core and the comparator in Magic
 LAYOUT_SOURCES := layout/cds_core.tcl layout/cds_array.tcl layout/ota_fc.tcl
 CORE_GDS := build/layout/cds_core.gds
+CMP_GDS := build/layout/cmp_sa.gds
 
-layout: $(CORE_GDS)
+layout: $(CORE_GDS) $(CMP_GDS)
 
 $(CORE_GDS): $(LAYOUT_SOURCES)
 	@mkdir -p build/layout
@@ -36,9 +37,16 @@ $(CORE_GDS): $(LAYOUT_SOURCES)
 	@grep "^cds_core:" build/layout/cds_core.log
 	@test -f $@ || (echo "magic wrote no $@"; exit 1)
 
-# Draw the core's PNG for the documents, with the Python that has klayout
-layout-png: $(CORE_GDS)
-	$${PYTHON_EXE:-python3} doc/plot_layout.py $(CORE_GDS) doc/cds_core_layout.png
+$(CMP_GDS): layout/cmp_sa.tcl
+	@mkdir -p build/layout
+	CMP_SA_GDS=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/cmp_sa.tcl > build/layout/cmp_sa.log 2>&1 || (cat build/layout/cmp_sa.log; exit 1)
+	@grep "^cmp_sa:" build/layout/cmp_sa.log
+	@test -f $@ || (echo "magic wrote no $@"; exit 1)
+
+# Draw the core and the comparator at one scale for the documents, with the Python that has klayout
+layout-png: $(CORE_GDS) $(CMP_GDS)
+	$${PYTHON_EXE:-python3} doc/plot_layout.py $(CORE_GDS) $(CMP_GDS) doc/drawn_layout.png
 
 # Run the logic bench and the reset test in Icarus
 logic-bench:
@@ -100,10 +108,11 @@ datasheet-curves:
 	$(PYTHON) doc/plot_datasheet.py --spec $(SPEC) --knee build/signoff/datasheet.sim.knee/spec \
 		--ripple build/model/ripple/ripple.txt --out doc
 
-# Run the whole sign-off, the channel and then the drawn core
+# Run the whole sign-off, the channel and then the drawn core and comparator
 signoff: logic layout
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
+	signoff run signoff/comparator.toml
 
 clean:
 	rm -rf build
