@@ -5,7 +5,8 @@ reads two 4T pixels at once, each on its own single-ended port, and delivers the
 the two port outputs. Ripple and noise from the pixel supply (VPIXEL) and from the shared bias
 reach both ports alike, so they cancel in the difference as far as the port gains match. At
 start-up the controller steps VPIXEL by 0.4 V, compares the two port outputs on a StrongARM
-comparator and trims the gain of port A against port B with a 6-bit capacitor bank.
+comparator and trims the gain of port A against port B with a 6-bit capacitor bank and a
+half-step element.
 
 Every analog block is a hand-written SPICE subcircuit in 5 V devices on VDDA (3.0 to 3.6 V).
 The controller is synthesisable SystemVerilog on VDDL (1.62 to 1.98 V) and runs inside ngspice
@@ -16,14 +17,14 @@ through d_cosim with Verilator.
     |      |                                        |         |
   [vpix_sel] <- VPSEL                               |     [bias_gen] -> vbn vbnc vbp vbpc
     |  vpix (shared rail)                           |
-    +--[pixel4t A]--cola--[col_load]   [cds_core: cds_amp A + cds_amp B]
+    +--[pixel4t A]--cola--[col_load]   [cds_core: cds_amp A + cds_amp B]  (drawn)
     |                      \----------> cola          OUTA ----+------> next stage (1 pF)
     +--[pixel4t B]--colb--[col_load]    colb          OUTB ----|-+----> next stage (1 pF)
-                           \---------->       TRIMA[5:0]       | |
+                           \---------->   TRIMA[5:0], TRIMAH   | |
                                                  SWAP, CRST -> [cmp_input] swap, 8 Cu, reset to VREF
                                                                   |
-                                                     CMPCLK -> [cmp_sa] -> CMP (VDDL) -> controller
- controller (logic/ctrl.sv) -> RST TX SEL AZ CRST VPSEL SWAP CMPCLK TRIMA -> [ls_up] x14 -> VDDA gates
+                                                     CMPCLK -> [cmp_sa] (drawn) -> CMP (VDDL) -> controller
+ controller (logic/ctrl.sv) -> RST TX SEL AZ CRST VPSEL SWAP CMPCLK TRIMA TRIMAH -> [ls_up] x15 -> VDDA gates
 ```
 
 ## Trim without comparator offset
@@ -33,9 +34,12 @@ after autozero, so it compares only the two output steps and never the ports' ow
 successive-approximation registers run in step. One decides with the comparator inputs
 straight and the other with them swapped, each at its own trial code. The straight register
 settles where the step difference equals minus the comparator offset and the swapped one where
-it equals plus the offset, so the rounded mean of the two codes, which the controller loads into
-the bank, is the match with the offset removed. The last decision of each register is a
-majority of three comparisons, and CLIP is raised when either register ends at code 0 or 63.
+it equals plus the offset, so the mean of the two codes is the match with the offset removed.
+Both registers floor their crossings, so the controller loads their sum plus one in half steps:
+bits 6 to 1 of that sum drive the bank and bit 0 a half-step element on port A's bridge, which
+leaves at most half a step (about 0.045%) in a noise-free search. The last decision of each
+register is a majority of three comparisons, and CLIP is raised when either register ends at
+code 0 or 63.
 
 ## Results
 
