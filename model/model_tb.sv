@@ -10,7 +10,7 @@ module model_tb;
 
     logic clk, rst_n;
     logic pix_rst, tx, sel, az, crst, vpsel, swap, cmpclk, sample, cal, clip, cmp;
-    logic [5:0] trima;
+    logic [5:0] trima, code;
     real charge_a, charge_b, vpix_ripple;
     real out_a, out_b;
 
@@ -22,14 +22,15 @@ module model_tb;
 
     channel_model model (
         .pix_rst(pix_rst), .tx(tx), .sel(sel), .az(az), .crst(crst), .vpsel(vpsel),
-        .swap(swap), .cmpclk(cmpclk), .trima(trima),
+        .swap(swap), .cmpclk(cmpclk), .trima(code),
         .charge_a(charge_a), .charge_b(charge_b), .vpix_ripple(vpix_ripple),
         .out_a(out_a), .out_b(out_b), .cmp(cmp)
     );
 
     string record_path, charges_path;
     integer reads, record, charge_rows;
-    integer read_index, cal_index;
+    integer read_index, cal_index, early_index, forced_code;
+    real early_ns;
     real ripple_amplitude, ripple_hz;
     real charges_a [0:MOST_CHARGES-1];
     real charges_b [0:MOST_CHARGES-1];
@@ -75,6 +76,9 @@ module model_tb;
         if (!$value$plusargs("ripple_amplitude=%g", ripple_amplitude)) ripple_amplitude = 0.0;
         if (!$value$plusargs("ripple_hz=%g", ripple_hz)) ripple_hz = 1.0e3;
         quiet_after_trim = $test$plusargs("quiet_after_trim");
+        if (!$value$plusargs("code=%d", forced_code)) forced_code = -1;
+        if (forced_code > 63) $fatal(1, "model_tb: code %0d is not a bank code", forced_code);
+        if (!$value$plusargs("early_ns=%g", early_ns)) early_ns = 0.0;
         charge_rows = 0;
         if ($value$plusargs("charges=%s", charges_path)) load_charges(charges_path);
         record = $fopen(record_path, "w");
@@ -82,6 +86,7 @@ module model_tb;
         $fdisplay(record, "# kind index time_us code clip pre_a pre_b post_a post_b");
         read_index = 0;
         cal_index = 0;
+        early_index = 0;
         set_charges();
 
         // Stop a run that no longer reads
@@ -99,6 +104,9 @@ module model_tb;
         rst_n = 1'b0;
         #1000 rst_n = 1'b1;
     end
+
+    // Bank code of port A, the controller's or a forced one
+    assign code = forced_code >= 0 ? forced_code[5:0] : trima;
 
     // Ripple on VPIXEL
     initial begin
@@ -121,6 +129,22 @@ module model_tb;
         was_cal = 1'b1;
     end
 
+    // Sample both outputs a set time after each read's transfer
+    // The model takes a gate in the step after the controller moves it, and its
+    // input follows one step later, so the sample waits 15 ns more to take the
+    // model's output at the middle of the step that lies early_ns after its own fall.
+    real early_pre_a, early_pre_b;
+    always @(negedge tx) begin
+        if (rst_n && !cal && early_ns > 0) begin
+            early_pre_a = pre_a;
+            early_pre_b = pre_b;
+            #(early_ns + 15.0);
+            $fdisplay(record, "early %0d %.4f %0d %0d %.9e %.9e %.9e %.9e",
+                      early_index, time_pre / 1.0e3, code, clip, early_pre_a, early_pre_b, out_a, out_b);
+            early_index++;
+        end
+    end
+
     always @(negedge clk) begin
         if (rst_n) begin
             if (was_cal && !cal) begin
@@ -139,16 +163,16 @@ module model_tb;
                 pending = 1'b0;
                 if (cal) begin
                     $fdisplay(record, "cal %0d %.4f %0d %0d %.9e %.9e %.9e %.9e",
-                              cal_index, time_pre / 1.0e3, trima, clip, pre_a, pre_b, out_a, out_b);
+                              cal_index, time_pre / 1.0e3, code, clip, pre_a, pre_b, out_a, out_b);
                     cal_index++;
                 end else begin
                     $fdisplay(record, "read %0d %.4f %0d %0d %.9e %.9e %.9e %.9e",
-                              read_index, time_pre / 1.0e3, trima, clip, pre_a, pre_b, out_a, out_b);
+                              read_index, time_pre / 1.0e3, code, clip, pre_a, pre_b, out_a, out_b);
                     read_index++;
                     set_charges();
                     if (read_index % 1000 == 0) $display("model_tb: %0d reads", read_index);
                     if (read_index == reads) begin
-                        $fdisplay(record, "end %0d %0d", cal_index, read_index);
+                        $fdisplay(record, "end %0d %0d %0d", cal_index, read_index, early_index);
                         $fclose(record);
                         $finish;
                     end

@@ -195,7 +195,9 @@ def test_record_of_known_reads():
     lambda lines: [line.replace("2.205000000e+00", "2.2O5") for line in lines],
     lambda lines: [line.replace("2.205000000e+00", "nan") for line in lines],
     lambda lines: [line.replace(" 7.970000000e-01\n", "\n", 1) if line.startswith("read 1") else line for line in lines],
-    lambda lines: [line.replace("end 4 3", "end 4 4") for line in lines],
+    lambda lines: [line.replace("end 4 3 3", "end 4 4 3") for line in lines],
+    lambda lines: [line.replace("end 4 3 3", "end 4 3") for line in lines],
+    lambda lines: [line for line in lines if not line.startswith("early 1")],
     lambda lines: [line.replace("read 2 90.3000 32", "read 2 90.3000 64") for line in lines],
     lambda lines: lines + ["read 3 95.3 32 0 0.8 0.8 0.8 0.8\n"],
 ])
@@ -313,6 +315,29 @@ def test_model_trims_and_reads_full_scale(compiled, gain_error, code):
     gain_a, gain_b = model_runs.port_gains(values, int(reads["code"][0]))
     assert step_a[0] - step_b[0] == pytest.approx(gain_a * charge / 8e-15, rel=1e-4)
     assert step_a[1] - step_b[1] == pytest.approx(-gain_b * charge / 8e-15, rel=1e-4)
+
+
+def test_model_refuses_a_cut_parameter_file(compiled):
+    print("model: a file without its Lorentzian, trim-step and hold-transfer lines must fail")
+    with pytest.raises(model_runs.ModelError):
+        model_runs.run(compiled, "cut", CASES / "parameters_cut.txt", 2, 1)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("lorentz_count 1", "lorentz_count 2"),
+    lambda text: text.replace("lorentz_count 1", "lorentz_count 0"),
+    lambda text: text.replace("lorentz_count 1", "lorentz_count 1.5"),
+    lambda text: text.replace("lorentz_tau_b_0 1e-6\n", ""),
+    lambda text: text + "lorentz_rms_a_1 50e-6\nlorentz_tau_a_1 1e-5\nlorentz_rms_b_1 50e-6\nlorentz_tau_b_1 1e-5\n",
+    lambda text: text + "gain_b 1.75\n",
+    lambda text: text.replace("tau_fd_b 100e-9\n", ""),
+])
+def test_model_wants_every_parameter_once(compiled, edit, tmp_path):
+    print("model: a missing, repeated or uncounted parameter must fail")
+    parameters = tmp_path / "edited.txt"
+    parameters.write_text(edit((CASES / "parameters.txt").read_text()))
+    with pytest.raises(model_runs.ModelError):
+        model_runs.run(compiled, "edited", parameters, 2, 1)
 
 
 def test_model_refuses_a_garbled_parameter_file(compiled):

@@ -8,14 +8,16 @@ from .records import RecordError
 
 HEADER = "# kind index time_us code clip pre_a pre_b post_a post_b"
 COLUMNS = ["index", "time_us", "code", "clip", "pre_a", "pre_b", "post_a", "post_b"]
-KINDS = ("cal", "read")
+KINDS = ("cal", "read", "early")
 
 
 def read(path):
-    """Calibration and read rows of a model testbench record, as {kind: {column: array}}.
+    """Calibration, read and early rows of a model testbench record, as {kind: {column: array}}.
 
     A record must open with its header, number each kind's rows from 0 without
-    a gap, and close with an end line that counts both kinds.
+    a gap, and close with an end line that counts every kind. An early row holds
+    the read's pre samples and, in the post columns, the outputs a set time
+    after the transfer.
     """
     path = Path(path)
     if not path.is_file():
@@ -37,7 +39,7 @@ def read(path):
                 closed = [int(field) for field in fields[1:]]
             except ValueError:
                 raise RecordError(f"{path}:{number}: '{line}' is not an end line") from None
-            if len(closed) != 2:
+            if len(closed) != len(KINDS):
                 raise RecordError(f"{path}:{number}: '{line}' is not an end line")
             continue
         if fields[0] not in KINDS or len(fields) != len(COLUMNS) + 1:
@@ -56,8 +58,9 @@ def read(path):
 
     if closed is None:
         raise RecordError(f"{path}: the record has no end line, so the run stopped early")
-    if closed != [len(rows["cal"]), len(rows["read"])]:
-        raise RecordError(f"{path}: the end line counts {closed}, the record holds {len(rows['cal'])} and {len(rows['read'])}")
+    held = [len(rows[kind]) for kind in KINDS]
+    if closed != held:
+        raise RecordError(f"{path}: the end line counts {closed}, the record holds {held}")
     return {kind: {name: np.array([row[index] for row in found]) for index, name in enumerate(COLUMNS)}
             for kind, found in rows.items()}
 

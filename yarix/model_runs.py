@@ -59,11 +59,14 @@ def compile_model(folder):
     return target
 
 
-def run(compiled, name, parameters, reads, seed, charges=None, ripple=None, quiet_after_trim=False, minutes=20):
+def run(compiled, name, parameters, reads, seed, charges=None, ripple=None, quiet_after_trim=False, code=None,
+        early=None, minutes=20):
     """Run the model under the controller and return its checked record.
 
     charges are (port A, port B) pairs in coulombs, one for each read in turn.
-    ripple is (amplitude in V, frequency in Hz) on VPIXEL.
+    ripple is (amplitude in V, frequency in Hz) on VPIXEL. code forces port A's
+    bank code in place of the controller's, and early (in seconds after TX
+    falls) adds an early row to each read.
     """
     compiled = Path(compiled)
     folder = compiled.parent
@@ -79,6 +82,12 @@ def run(compiled, name, parameters, reads, seed, charges=None, ripple=None, quie
         arguments += [f"+ripple_amplitude={ripple[0]:.9g}", f"+ripple_hz={ripple[1]:.9g}"]
     if quiet_after_trim:
         arguments.append("+quiet_after_trim")
+    if code is not None:
+        if not 0 <= code <= 63:
+            raise ModelError(f"code {code} is not a bank code")
+        arguments.append(f"+code={int(code)}")
+    if early is not None:
+        arguments.append(f"+early_ns={early * 1e9:.6g}")
 
     log = folder / f"{name}.log"
     try:
