@@ -79,6 +79,7 @@ module model_tb;
         if (!$value$plusargs("code=%d", forced_code)) forced_code = -1;
         if (forced_code > 63) $fatal(1, "model_tb: code %0d is not a bank code", forced_code);
         if (!$value$plusargs("early_ns=%g", early_ns)) early_ns = 0.0;
+        if (early_ns > 0 && early_ns < CLOCK_NS / 2) $fatal(1, "model_tb: early_ns %g is under half a clock", early_ns);
         charge_rows = 0;
         if ($value$plusargs("charges=%s", charges_path)) load_charges(charges_path);
         record = $fopen(record_path, "w");
@@ -130,22 +131,30 @@ module model_tb;
     end
 
     // Sample both outputs a set time after each read's transfer
-    // The model takes a gate in the step after the controller moves it, and its
-    // input follows one step later, so the sample waits 15 ns more to take the
-    // model's output at the middle of the step that lies early_ns after its own fall.
+    // TX is taken at mid clock, as every sample is, so a zero-width pulse at a
+    // clock edge never counts as a fall. The fall itself came at the clock edge
+    // half a period before. The model takes a gate in the step after the
+    // controller moves it, and its input follows one step later, so the sample
+    // comes 15 ns late to take the model's output at the middle of the step
+    // that lies early_ns after the model's own fall.
     real early_pre_a, early_pre_b;
-    always @(negedge tx) begin
-        if (rst_n && !cal && early_ns > 0) begin
-            early_pre_a = pre_a;
-            early_pre_b = pre_b;
-            #(early_ns + 15.0);
-            $fdisplay(record, "early %0d %.4f %0d %0d %.9e %.9e %.9e %.9e",
-                      early_index, time_pre / 1.0e3, code, clip, early_pre_a, early_pre_b, out_a, out_b);
-            early_index++;
-        end
+    bit last_tx;
+    event tx_fell;
+
+    initial last_tx = 1'b0;
+
+    always @(tx_fell) begin
+        early_pre_a = pre_a;
+        early_pre_b = pre_b;
+        #(early_ns + 15.0 - CLOCK_NS / 2);
+        $fdisplay(record, "early %0d %.4f %0d %0d %.9e %.9e %.9e %.9e",
+                  early_index, time_pre / 1.0e3, code, clip, early_pre_a, early_pre_b, out_a, out_b);
+        early_index++;
     end
 
     always @(negedge clk) begin
+        if (rst_n && !cal && early_ns > 0 && last_tx && !tx) -> tx_fell;
+        last_tx = tx;
         if (rst_n) begin
             if (was_cal && !cal) begin
                 if (pending) $fatal(1, "model_tb: calibration ended between two samples");

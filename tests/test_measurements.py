@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from yarix import bench_channel, bench_core, lag, linearity, mismatch, netlist, noise, records, settling, tracking
+from yarix import bench_channel, bench_core, bench_noise, lag, linearity, mismatch, netlist, noise, records, settling, tracking
 
 
 # Linearity
@@ -253,6 +253,79 @@ def test_noise_refuses_a_garbled_spectrum():
         noise.integrated_rms([1, 3, 2], [1e-8, 1e-8, 1e-8])
     with pytest.raises(ValueError):
         noise.integrated_rms([1, 2, 3], [1e-8, np.nan, 1e-8])
+
+
+def test_sampled_difference_of_equal_transfers_is_cds():
+    print("noise: equal transfers at both instants give the CDS transfer")
+    frequency = np.logspace(0, 8, 321)
+    density = 1e-7 * np.sqrt(1 + 1e4 / frequency)
+    assert noise.sampled_difference(frequency, density, density, 2.7e-6) == pytest.approx(
+        noise.integrated_rms(frequency, density, interval=2.7e-6), rel=1e-9)
+
+
+def test_sampled_difference_keeps_the_unequal_low_frequency_part():
+    print("noise: a slow source seen with gains 3 and 2 leaves gain 1")
+    frequency = np.logspace(0, 3, 301)
+    density = np.full(frequency.size, 1e-6)
+    plain = noise.integrated_rms(frequency, density)
+    assert noise.sampled_difference(frequency, 3 * density, 2 * density, 2.7e-6) == pytest.approx(plain, rel=0.01)
+    assert noise.sampled_difference(frequency, 2 * density, 3 * density, 2.7e-6) == pytest.approx(plain, rel=0.01)
+
+
+def test_sampled_difference_adds_fast_noise_in_power():
+    print("noise: white noise far above 1/T adds in power from both instants")
+    frequency = np.linspace(1e6, 1e8, 200001)
+    density = np.full(frequency.size, 1e-8)
+    expected = np.sqrt(5) * noise.integrated_rms(frequency, density)
+    assert noise.sampled_difference(frequency, 2 * density, density, 2.7e-6) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("later, earlier", [([1e-8, np.nan, 1e-8], [1e-8] * 3), ([1e-8] * 3, [1e-8, -1e-8, 1e-8]),
+                                            ([1e-8] * 3, [1e-8] * 2)])
+def test_sampled_difference_refuses_a_garbled_spectrum(later, earlier):
+    with pytest.raises(ValueError):
+        noise.sampled_difference([1, 2, 3], later, earlier, 2.7e-6)
+
+
+def test_noise_gain_of_a_known_ratio():
+    print("noise: the median ratio over the band, not outside it")
+    frequency = np.logspace(0, 8, 161)
+    follower = 1e-7 * np.sqrt(1 + 1e3 / frequency)
+    closed = np.where((frequency > 1e2) & (frequency < 1e5), 3.5, 1.0) * follower
+    assert noise.noise_gain(frequency, closed, follower, 3e3, 3e4) == pytest.approx(3.5)
+    assert noise.noise_gain(frequency, 2 * closed, follower, 3e3, 3e4) == pytest.approx(7.0)
+
+
+def test_noise_gain_refuses_an_empty_band_or_a_zero_density():
+    frequency = np.logspace(0, 8, 161)
+    follower = np.full(frequency.size, 1e-7)
+    with pytest.raises(ValueError):
+        noise.noise_gain(frequency, follower, follower, 3e9, 3e10)
+    with pytest.raises(ValueError):
+        noise.noise_gain(frequency, follower, np.zeros(frequency.size), 3e3, 3e4)
+
+
+CORE_WIRING = """* extracted core
+.subckt cds_core cola outa xampa_sum vss
+C1 outa xampa_sum 2.87147e-14
+C2 xampa_sum outa 1.5f
+C3 cola xampa_sum 4.6e-14
+.ends
+"""
+
+
+def test_wiring_between_two_nets_in_either_order():
+    print("noise: extracted wiring between the output and the summing node")
+    assert bench_noise.wiring_between(CORE_WIRING, "outa", "xampa_sum") == pytest.approx(30.2147e-15)
+    assert bench_noise.wiring_between(CORE_WIRING, "xampa_sum", "outa") == pytest.approx(30.2147e-15)
+    assert bench_noise.wiring_between(CORE_WIRING, "outb", "xampb_sum") == 0.0
+
+
+def test_wiring_refuses_a_netlist_without_the_core_or_a_garbled_value():
+    with pytest.raises(records.RecordError):
+        bench_noise.wiring_between(CORE_WIRING.replace("cds_core", "other"), "outa", "xampa_sum")
+    with pytest.raises(records.RecordError):
+        bench_noise.wiring_between(CORE_WIRING.replace("1.5f", "1.5q"), "outa", "xampa_sum")
 
 
 # Records

@@ -16,6 +16,18 @@ SIMULATORS = 2
 DECK_MINUTES = 10
 CODES = (0, 32, 63)
 QUARTER = 0.25
+HALF = 0.5
+
+# FD tail fit after TX falls, clear of the gate's own edge
+TAIL_SKIP = 20e-9
+TAIL_WINDOW = 400e-9
+
+# Early sample of the agreement check, about three time constants after TX falls
+EARLY_GRID = 10e-9
+AGREEMENT_LIMIT_PCT = 1.0
+
+# Mismatch seeds of the hold transfer runs
+HOLD_SEEDS = (1, 2, 3, 4, 5, 6)
 
 # Noise fit band: above the weakly held autozero switch's own corner and below
 # the decade where the output's roll-off steepens past first order
@@ -84,24 +96,73 @@ def rows(folder, name, tag, columns, count):
     return found
 
 
-# Pixel: FD swing and the follower's chord against charge
+# Pixel: FD swing against charge up to half scale, and the follower's chord there
+# The full-scale point is left out of the fit, so that the full-scale read tests
+# the pixel's own extrapolation and not a copy of itself.
 def pixel_figures(folder, charge):
     points = rows(folder, "pixel", "point", 9, len(model_decks.PIXEL_CHARGES))
     if not np.allclose(points[:, 0], model_decks.PIXEL_CHARGES):
         raise BenchError("the pixel sweep ran other charges than it was given")
+    levels = points[:, 0]
+    fitted = (levels > 0) & (levels <= HALF + 1e-9)
+    half = int(np.argmin(abs(levels - HALF)))
     dark, full = points[0], points[-1]
     result = {}
     for port, fd, column in (("a", 1, 5), ("b", 3, 7)):
-        fd_dark, fd_full = dark[fd] - dark[fd + 1], full[fd] - full[fd + 1]
-        column_dark, column_full = dark[column] - dark[column + 1], full[column] - full[column + 1]
-        swing = fd_full - fd_dark
-        if swing <= 0:
+        steps = (points[:, fd] - points[:, fd + 1]) - (dark[fd] - dark[fd + 1])
+        column_steps = (points[:, column] - points[:, column + 1]) - (dark[column] - dark[column + 1])
+        if not np.all(np.diff(steps) > 0):
             raise BenchError(f"FD of port {port} does not fall with charge")
-        result[f"c_fd_{port}"] = charge / swing
-        result[f"follower_{port}"] = (column_full - column_dark) / swing
-        result[f"fd_dark_{port}"] = fd_dark
+        if np.count_nonzero(fitted) < 2:
+            raise BenchError("the pixel sweep holds fewer than two charges up to half scale")
+
+        # Fit the FD step as a x + b x^2 over the charge fraction x
+        basis = np.column_stack([levels[fitted], levels[fitted] ** 2])
+        (linear, bow), *_ = np.linalg.lstsq(basis, steps[fitted], rcond=None)
+        result[f"c_fd_{port}"] = charge / linear
+        result[f"fd_bow_{port}"] = bow / linear ** 2
+        result[f"follower_{port}"] = column_steps[half] / steps[half]
+        result[f"pixel_fs_error_{port}_pct"] = ((linear + bow) / steps[-1] - 1) * 100
+        result[f"fd_dark_{port}"] = dark[fd] - dark[fd + 1]
         result[f"column_dark_{port}"] = dark[column]
-        result[f"column_full_{port}"] = column_full
+        result[f"column_full_{port}"] = full[column] - full[column + 1]
+    return result
+
+
+# Transfer: FD above its final level while TX is high, and its tail after TX falls
+def fd_transfer(time, fd):
+    """Excess of FD over its final level just before TX falls and its decay after, from one read."""
+    final = records.value_at(time, fd, model_decks.READ_POST)
+    kick = records.value_at(time, fd, model_decks.READ_TX_END - TAIL_SKIP) - final
+    window = (time >= model_decks.READ_TX_END + TAIL_SKIP) & (time <= model_decks.READ_TX_END + TAIL_WINDOW)
+    excess = fd[window] - final
+    if window.sum() < 20 or np.any(excess <= 0):
+        raise BenchError("FD does not settle from above after TX falls")
+    slope, intercept = np.polyfit(time[window] - model_decks.READ_TX_END, np.log(excess), 1)
+    if slope >= 0:
+        raise BenchError("FD's excess after TX falls does not decay")
+    return {"kick": kick, "tail": float(np.exp(intercept)), "tau": -1 / slope,
+            "step": records.value_at(time, fd, model_decks.READ_PRE) - final}
+
+
+def transfer_figures(folder):
+    """Per port, the excess laws over the FD step from a dark read and a half-scale read."""
+    result = {}
+    for port in "ab":
+        found = {}
+        for level, name in (("dark", "transfer_b" if port == "a" else "transfer_a"),
+                            ("half", f"transfer_{port}")):
+            record = records.read_wrdata(folder / f"{name}.dat", needed=[f"v(xpix{port}.fd)"])
+            found[level] = fd_transfer(record["time"], record[f"v(xpix{port}.fd)"])
+        dark, half = found["dark"], found["half"]
+        moved = half["step"] - dark["step"]
+        if moved <= 0:
+            raise BenchError(f"the half-scale read of port {port} moves FD no further than the dark one")
+        result[f"tx_kick_{port}"] = dark["kick"]
+        result[f"tx_kick_gain_{port}"] = (half["kick"] - dark["kick"]) / moved
+        result[f"fd_tail_{port}"] = dark["tail"]
+        result[f"fd_tail_gain_{port}"] = (half["tail"] - dark["tail"]) / moved
+        result[f"tau_fd_{port}"] = half["tau"]
     return result
 
 
@@ -124,10 +185,12 @@ def core_figures(folder):
 
 
 # VPIXEL: transfer with RST high and in hold, FD-referred through each port's gain
-def vpixel_figures(folder, gains):
-    points = rows(folder, "vpixel", "point", 6, 4)
+def vpixel_figures(folder, gains, log="vpixel", holds=(0, 1)):
+    points = rows(folder, log, "point", 6, 2 * len(holds))
     result = {}
     for hold, name in ((0, "vpix_reset"), (1, "vpix_hold")):
+        if hold not in holds:
+            continue
         quiet = points[(points[:, 0] == hold) & (points[:, 1] == 0)]
         stepped = points[(points[:, 0] == hold) & (points[:, 1] != 0)]
         if len(quiet) != 1 or len(stepped) != 1:
@@ -225,9 +288,9 @@ def noise_figures(folder, temperature):
             "fit_worst_db": lorentzian.worst_db(frequency, port, rms, tau)}
 
 
-def parameters_from(pixel, core, vpixel, calibration, comparator, fitted, temperature):
+def parameters_from(pixel, transfer, core, vpixel, calibration, comparator, fitted, temperature):
     values = {"vref": 0.8, "vpix_step": 0.4}
-    values |= {f"c_fd_{port}": pixel[f"c_fd_{port}"] for port in "ab"}
+    values |= {f"{name}_{port}": pixel[f"{name}_{port}"] for name in ("c_fd", "fd_bow") for port in "ab"}
     values |= {f"gain_{port}": pixel[f"follower_{port}"] * core[f"cds_{port}"] for port in "ab"}
 
     # Port B's bank is tied to mid code, so it takes port A's measured step
@@ -235,7 +298,9 @@ def parameters_from(pixel, core, vpixel, calibration, comparator, fitted, temper
     values |= {f"offset_{port}": core[f"offset_{port}"] for port in "ab"}
     values |= {f"{name}_{port}": vpixel[f"{name}_{port}"] for name in ("vpix_reset", "vpix_hold") for port in "ab"}
     values |= {f"{name}_{port}": core[f"{name}_{port}"] for name in ("tau", "slew") for port in "ab"}
-    values |= {f"release_{port}": fitted["estimate"][f"az_release_{port}_uv"] * 1e-6 for port in "ab"}
+    values |= transfer
+    values |= {f"release_{port}": fitted["estimate"][f"release_{port}_uv"] * 1e-6 for port in "ab"}
+    values["lorentz_count"] = fitted["rms"].size
     for index, (rms, tau) in enumerate(zip(fitted["rms"], fitted["tau"])):
         for port in "ab":
             values[f"lorentz_rms_{port}_{index}"] = rms
@@ -250,18 +315,13 @@ def parameters_from(pixel, core, vpixel, calibration, comparator, fitted, temper
     return values
 
 
-def main():
-    started = time.monotonic()
-    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    header, circuit = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not circuit:
-        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the header and the netlist")
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    charge = model_decks.full_scale_charge()
-    progress(f"block runs at {corner} in {folder}")
+def block_runs(folder, header, circuit, temperature, simulators=SIMULATORS):
+    """Every block run at one corner, and the model parameters taken from them.
 
-    with ThreadPoolExecutor(SIMULATORS) as pool:
+    Returns the parameters and the figures that they came from.
+    """
+    charge = model_decks.full_scale_charge()
+    with ThreadPoolExecutor(simulators) as pool:
         def submit(name, text):
             return pool.submit(simulate, folder, name, text)
 
@@ -269,14 +329,17 @@ def main():
         calibration_run = submit("calibration", model_decks.calibration(header, circuit, "calibration.dat"))
         noise_run = submit("noise", model_decks.noise(header, circuit))
         vpixel_run = submit("vpixel", model_decks.vpixel(header, circuit))
+        transfer_runs = [submit(f"transfer_{port}", model_decks.read(header, circuit, model_decks.MID_CODE, *levels,
+                                                                      record=f"transfer_{port}.dat"))
+                         for port, levels in (("a", (HALF, 0.0)), ("b", (0.0, HALF)))]
 
         # Core runs from the pixel's own column levels
         pixel_run.result()
         pixel = pixel_figures(folder, charge)
         dark = (pixel["column_dark_a"] + pixel["column_dark_b"]) / 2
         full = (pixel["column_full_a"] + pixel["column_full_b"]) / 2
-        step_runs = {code: submit(f"core_code{code}", model_decks.core_step(header, circuit, code, dark, QUARTER * full))
-                     for code in CODES}
+        step_runs = [submit(f"core_code{code}", model_decks.core_step(header, circuit, code, dark, QUARTER * full))
+                     for code in CODES]
         settle_run = submit("settle", model_decks.core_step(header, circuit, model_decks.MID_CODE, dark, full, "settle.dat"))
 
         # StrongARM input device at its bias while it integrates
@@ -288,7 +351,7 @@ def main():
         pair_run = submit("comparator", model_decks.comparator_pair(
             header, circuit, input_device(circuit), window["input"], window["tail"], window["integrating"]))
 
-        for run in [*step_runs.values(), settle_run, vpixel_run, noise_run]:
+        for run in [*step_runs, settle_run, vpixel_run, noise_run, *transfer_runs]:
             run.result()
         pair_text = pair_run.result()
 
@@ -306,46 +369,159 @@ def main():
 
     gains = {port: pixel[f"follower_{port}"] * core[f"cds_{port}"] for port in "ab"}
     vpixel = vpixel_figures(folder, gains)
+    transfer = transfer_figures(folder)
     calibration = calibration_figures(folder, calibration_text, window, gains)
     comparator = strongarm_noise(folder, pair_text, window)
     fitted = noise_figures(folder, temperature)
-    values = parameters_from(pixel, core, vpixel, calibration, comparator, fitted, temperature)
+    values = parameters_from(pixel, transfer, core, vpixel, calibration, comparator, fitted, temperature)
+    return values, {"pixel": pixel, "core": core, "gains": gains, "calibration": calibration, "window": window,
+                    "comparator": comparator, "fitted": fitted}
+
+
+# Hold transfer under mismatch
+def mismatch_header(text, seed):
+    """The corner's header with the kit's mismatch switched on at a fixed seed.
+
+    A header that signoff wrote for a mismatch sample already has the switch on
+    and its own seed, and is kept as it is.
+    """
+    if re.search(r"^\.param MC_MM_SWITCH=1\s*$", text, re.M):
+        return text
+    if not re.search(r"^\.param MC_MM_SWITCH=0\s*$", text, re.M) or not re.search(r"^\.option seed=\d+", text, re.M):
+        raise BenchError("the header sets no mismatch switch or no seed")
+    text = re.sub(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text, flags=re.M)
+    return re.sub(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.M)
+
+
+def hold_differences(folder, header, circuit, gains, simulators=SIMULATORS):
+    """Relative port difference of the VPIXEL hold transfer, one value for each mismatch seed."""
+    text = Path(header).read_text()
+    seeds = HOLD_SEEDS if "MC_MM_SWITCH=0" in text else (0,)
+
+    def one(seed):
+        path = folder / f"header_mismatch{seed}.spice"
+        path.write_text(mismatch_header(text, seed))
+        name = f"vpixel_mismatch{seed}"
+        simulate(folder, name, model_decks.vpixel(str(path), circuit, holds=(1,)))
+        found = vpixel_figures(folder, gains, log=name, holds=(1,))
+        return model_record.relative_difference(found["vpix_hold_a"], found["vpix_hold_b"])
+
+    with ThreadPoolExecutor(simulators) as pool:
+        return list(pool.map(one, seeds))
+
+
+# Agreement with the transistors
+def agreement(compiled, name, parameters, codes, reads, early):
+    """Model against transistor reads at each code, and at the early sample at the search's code.
+
+    reads maps each code to its transistor read (A full, B dark); early is the
+    code whose early sample is compared. Errors are in % of the transistor's
+    full-scale difference at that code.
+    """
+    charge = model_decks.full_scale_charge()
+    errors = {}
+    for code in codes:
+        record = model_runs.run(compiled, f"{name}_code{code}", parameters, 1, SEED_NOISE, charges=[(charge, 0.0)],
+                                code=code, early=reads["early_s"])
+        transistor = reads[code]
+        step_a, step_b = model_record.steps(record["read"])
+        errors[f"code{code}"] = model_record.fs_error_pct(step_a[0] - step_b[0], transistor["post"])
+        errors[f"code{code}_signed"] = (step_a[0] - step_b[0] - transistor["post"]) / transistor["post"] * 100
+        errors[f"code{code}_model_mv"] = (step_a[0] - step_b[0]) * 1e3
+        if code == early:
+            early_a, early_b = model_record.steps(record["early"])
+            model_early = early_a[0] - early_b[0]
+            errors["early"] = abs(model_early - transistor["early"]) / abs(transistor["post"]) * 100
+            errors["early_signed"] = (model_early - transistor["early"]) / abs(transistor["post"]) * 100
+            errors["early_model_mv"] = model_early * 1e3
+    return errors
+
+
+def transistor_read(folder, point):
+    """Full-scale and early differences of a transistor read's point row."""
+    return {"post": (point[1] - point[0]) - (point[3] - point[2]), "early": (point[8] - point[0]) - (point[9] - point[2])}
+
+
+def main():
+    started = time.monotonic()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    header, circuit = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not circuit:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the header and the netlist")
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    charge = model_decks.full_scale_charge()
+    progress(f"block runs at {corner} in {folder}")
+    values, blocks = block_runs(folder, header, circuit, temperature)
+    pixel, core, calibration = blocks["pixel"], blocks["core"], blocks["calibration"]
+    fitted, window, comparator = blocks["fitted"], blocks["window"], blocks["comparator"]
     progress(f"block runs done after {time.monotonic() - started:.0f} s")
+
+    # Hold transfer's port difference under mismatch
+    differences = hold_differences(folder, header, circuit, blocks["gains"])
+    worst_difference = max(differences, key=abs)
+    sigma_difference = float(np.std(differences, ddof=1)) if len(differences) > 1 else abs(worst_difference)
+    progress(f"hold transfer difference over {len(differences)} mismatch samples: worst {worst_difference * 100:+.3f}%, "
+             f"sigma {sigma_difference * 100:.3f}%")
 
     # Parameter files of the model runs
     comments = [f"Channel model parameters at {corner}",
                 "From the model bench's ngspice block runs at this corner, extracted core"]
     parameters = folder / "parameters.txt"
     model_runs.write_parameters(parameters, values, comments)
+    quiet_values = values | {"noise_on": 0.0}
     quiet = folder / "parameters_quiet.txt"
-    model_runs.write_parameters(quiet, values | {"noise_on": 0.0}, comments + ["Noise off"])
+    model_runs.write_parameters(quiet, quiet_values, comments + ["Noise off"])
     ripple_values = values | {"gain_a": values["gain_a"] * (1 + RIPPLE_GAIN_ERROR)}
-    rippled = folder / "parameters_ripple.txt"
-    model_runs.write_parameters(rippled, ripple_values,
-                                comments + [f"Port A's gain {RIPPLE_GAIN_ERROR:.0%} high, for the trim search"])
+    rippled = {}
+    hold_mean = (values["vpix_hold_a"] + values["vpix_hold_b"]) / 2
+    for label, difference in (("matched", 0.0), ("measured", worst_difference), ("3sigma", 3 * sigma_difference)):
+        path = folder / f"parameters_ripple_{label}.txt"
+        changes = {"vpix_hold_a": hold_mean * (1 + difference / 2), "vpix_hold_b": hold_mean * (1 - difference / 2)}
+        model_runs.write_parameters(path, ripple_values | changes,
+                                    comments + [f"Port A's gain {RIPPLE_GAIN_ERROR:.0%} high, for the trim search",
+                                                f"Hold transfer ports {difference * 100:+.4f}% apart"])
+        rippled[label] = path
     compiled = model_runs.compile_model(folder)
     progress("model compiled")
 
     # Full scale on each port in turn, noise off
+    early = round(3 * (values["tau_a"] + values["tau_b"]) / 2 / EARLY_GRID) * EARLY_GRID
     full_scale = model_runs.run(compiled, "model_full_scale", quiet, 4, SEED_NOISE,
                                 charges=[(charge, 0.0), (0.0, 0.0), (0.0, charge), (0.0, 0.0)])
-    reads = full_scale["read"]
-    code = int(reads["code"][0])
-    step_a, step_b = model_record.steps(reads)
-    model_full = step_a[0] - step_b[0]
-    progress(f"model trim code {code}, full-scale read {model_full * 1e3:.2f} mV")
+    code = int(full_scale["read"]["code"][0])
+    progress(f"model trim code {code}, early sample {early * 1e9:.0f} ns after TX falls")
 
+    codes = sorted({0, code, 63})
     with ThreadPoolExecutor(3) as pool:
-        transistor_run = pool.submit(simulate, folder, "read", model_decks.read(header, circuit, code, 1.0, 0.0))
+        transistor_runs = {one: pool.submit(simulate, folder, f"read_code{one}",
+                                            model_decks.read(header, circuit, one, 1.0, 0.0, early=early))
+                           for one in codes}
         noise_reads = pool.submit(model_runs.run, compiled, "model_noise", parameters, READS_NOISE, SEED_NOISE)
-        ripple_reads = pool.submit(model_runs.run, compiled, "model_ripple", rippled, READS_RIPPLE, SEED_RIPPLE,
-                                   ripple=(RIPPLE_AMPLITUDE, RIPPLE_HZ), quiet_after_trim=True)
-        transistor_run.result()
-        (point,) = rows(folder, "read", "point", 8, 1)
-        noisy, rippling = noise_reads.result()["read"], ripple_reads.result()["read"]
+        ripple_reads = {label: pool.submit(model_runs.run, compiled, f"model_ripple_{label}", path, READS_RIPPLE,
+                                           SEED_RIPPLE, ripple=(RIPPLE_AMPLITUDE, RIPPLE_HZ), quiet_after_trim=True)
+                        for label, path in rippled.items()}
+        reads = {}
+        for one, run in transistor_runs.items():
+            run.result()
+            (point,) = rows(folder, f"read_code{one}", "point", 10, 1)
+            reads[one] = transistor_read(folder, point)
+        noisy = noise_reads.result()["read"]
+        rippling = {label: run.result()["read"] for label, run in ripple_reads.items()}
+    reads["early_s"] = early
 
-    # Full-scale agreement with the transistor read
-    transistor_full = (point[1] - point[0]) - (point[3] - point[2])
+    # Agreement at every code, and the two slips that it must catch
+    found = agreement(compiled, "agree", quiet, codes, reads, code)
+    slips = {}
+    for label, changes in (("trim_step", {"trim_step_a": 10 * values["trim_step_a"], "trim_step_b": 10 * values["trim_step_b"]}),
+                           ("tau", {"tau_a": 3 * values["tau_a"], "tau_b": 3 * values["tau_b"]})):
+        path = folder / f"parameters_slip_{label}.txt"
+        model_runs.write_parameters(path, quiet_values | changes, comments + [f"Deliberate slip of {label}, for the check"])
+        slipped = agreement(compiled, f"slip_{label}", path, codes, reads, code)
+        slips[label] = max(slipped[key] for key in (*[f"code{one}" for one in codes], "early"))
+        if slips[label] <= AGREEMENT_LIMIT_PCT:
+            progress(f"warning: the {label} slip agrees within {slips[label]:.3f}%, so the comparison misses it")
+    parts = {"code0": found["code0"], "code63": found["code63"], "search": found[f"code{code}"], "early": found["early"]}
 
     # Dynamic range over the dark reads, from the autozero level and from the pre sample
     noise_code = int(noisy["code"][0])
@@ -355,26 +531,49 @@ def main():
     noise_two_sample = model_record.noise_at_fd(step_a - step_b, gain_a, gain_b)
 
     # Ripple left after trim, noise off once the search is done
-    ripple_code = int(rippling["code"][0])
-    ripple_gains = model_runs.port_gains(ripple_values, ripple_code)
-    residual = model_record.sine_amplitude(rippling["time_us"] * 1e-6, rippling["post_a"] - rippling["post_b"], RIPPLE_HZ)
-    residual_fd = residual / np.mean(ripple_gains)
+    rejection = {}
+    for label, reads_rippled in rippling.items():
+        ripple_code = int(reads_rippled["code"][0])
+        ripple_gains = model_runs.port_gains(ripple_values, ripple_code)
+        residual = model_record.sine_amplitude(reads_rippled["time_us"] * 1e-6,
+                                               reads_rippled["post_a"] - reads_rippled["post_b"], RIPPLE_HZ)
+        rejection[label] = (model_record.dynamic_range_db(RIPPLE_AMPLITUDE, residual / np.mean(ripple_gains)),
+                            ripple_code, residual / np.mean(ripple_gains))
 
     figures = {
         "dr_db": model_record.dynamic_range_db(SWING, noise_fd),
-        "fs_error_pct": model_record.fs_error_pct(model_full, transistor_full),
-        "ripple_rej_db": model_record.dynamic_range_db(RIPPLE_AMPLITUDE, residual_fd),
+        "fs_error_pct": max(parts.values()),
+        "fs_error_code0_pct": parts["code0"],
+        "fs_error_search_pct": parts["search"],
+        "fs_error_code63_pct": parts["code63"],
+        "fs_error_early_pct": parts["early"],
+        "fs_error_code0_signed_pct": found["code0_signed"],
+        "fs_error_search_signed_pct": found[f"code{code}_signed"],
+        "fs_error_code63_signed_pct": found["code63_signed"],
+        "fs_error_early_signed_pct": found["early_signed"],
+        "slip_trim_step_error_pct": slips["trim_step"],
+        "slip_tau_error_pct": slips["tau"],
+        "ripple_rej_db": rejection["measured"][0],
+        "ripple_rej_3sigma_db": rejection["3sigma"][0],
+        "ripple_rej_matched_db": rejection["matched"][0],
+        "hold_difference_pct": worst_difference * 100,
+        "hold_difference_sigma_pct": sigma_difference * 100,
+        "hold_difference_samples": len(differences),
         "noise_fd_uv": noise_fd * 1e6,
         "noise_two_sample_uv": noise_two_sample * 1e6,
         "noise_estimate_uv": fitted["estimate"]["vn_in_diff_uv"],
         "noise_reads": noisy["index"].size,
-        "fs_model_mv": model_full * 1e3,
-        "fs_transistor_mv": transistor_full * 1e3,
-        "fs_error_signed_pct": (model_full - transistor_full) / transistor_full * 100,
+        "fs_model_mv": found[f"code{code}_model_mv"],
+        "fs_transistor_mv": reads[code]["post"] * 1e3,
+        "fs_transistor_code0_mv": reads[0]["post"] * 1e3,
+        "fs_transistor_code63_mv": reads[63]["post"] * 1e3,
+        "early_model_mv": found["early_model_mv"],
+        "early_transistor_mv": reads[code]["early"] * 1e3,
+        "early_after_tx_ns": early * 1e9,
         "trim_code": code,
         "noise_trim_code": noise_code,
-        "ripple_trim_code": ripple_code,
-        "ripple_residual_fd_uv": residual_fd * 1e6,
+        "ripple_trim_code": rejection["measured"][1],
+        "ripple_residual_fd_uv": rejection["measured"][2] * 1e6,
         "ripple_amplitude_mv": RIPPLE_AMPLITUDE * 1e3,
         "ripple_gain_error_pct": RIPPLE_GAIN_ERROR * 100,
         "gain_a": values["gain_a"],
@@ -385,7 +584,12 @@ def main():
         "trim_step_pct": values["trim_step_a"] * 100,
         "c_fd_a_ff": values["c_fd_a"] * 1e15,
         "c_fd_b_ff": values["c_fd_b"] * 1e15,
+        "fd_bow_a_per_v": values["fd_bow_a"],
+        "pixel_fs_error_a_pct": pixel["pixel_fs_error_a_pct"],
         "fd_dark_mv": pixel["fd_dark_a"] * 1e3,
+        "tx_kick_a_mv": values["tx_kick_a"] * 1e3,
+        "fd_tail_a_mv": values["fd_tail_a"] * 1e3,
+        "tau_fd_a_ns": values["tau_fd_a"] * 1e9,
         "offset_a_mv": values["offset_a"] * 1e3,
         "offset_b_mv": values["offset_b"] * 1e3,
         "tau_a_ns": values["tau_a"] * 1e9,
@@ -411,9 +615,11 @@ def main():
         "strongarm_uv": comparator["sigma_sa"] * 1e6,
         "cmp_noise_uv": values["cmp_noise"] * 1e6,
     }
-    progress("from the model: dr_db, ripple_rej_db, noise_*, fs_model_mv, trim codes, ripple_residual_fd_uv")
+    progress("from the model: dr_db, ripple_rej_*, noise_*, fs_model_mv, early_model_mv, slip_*, trim codes, "
+             "ripple_residual_fd_uv")
     progress("from ngspice, extracted core with schematic pixels, loads, bias and comparator: "
-             "fs_transistor_mv, noise_estimate_uv and every model parameter")
+             "fs_transistor_*, early_transistor_mv, hold_difference_* (kit mismatch at fixed seeds), "
+             "noise_estimate_uv and every model parameter")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     progress(f"done after {time.monotonic() - started:.0f} s")

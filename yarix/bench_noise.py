@@ -12,8 +12,14 @@ from . import netlist, noise, records
 # Autozero release to the signal sample in the read sequence
 CDS_INTERVAL = 2.7e-6
 
-# Summing node units: Cs 16, Cf 8 and Cb 1
-SUMMING_UNITS = 25
+# Units of the summing node's capacitors, and of the bridge node (Cb, bank and dummy)
+SAMPLING_UNITS = 16
+FEEDBACK_UNITS = 8
+BRIDGE_UNITS = 65
+
+# Band where the OTA's loops both hold their low-frequency gain, above the weakly
+# held switch's corner, for the ratio of its hold and autozero noise
+GAIN_BAND = (3e3, 3e4)
 
 MOS_PARTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
 
@@ -79,29 +85,51 @@ def hold_devices(record, roles):
 
 
 def hold_contributions(record, roles):
+    """CDS power of each group at the output in hold, and each port's OTA density apart."""
     frequency = record["frequency"]
     kept, broken, held_open = hold_devices(record, roles)
     sums = {group: 0.0 for group, _ in GROUPS}
-    sums["ota_hold"] = 0.0
     sums["other"] = 0.0
+    ota = {port: np.zeros(frequency.size) for port in "ab"}
     for name, density in kept.items():
         role = roles.get(core_device(name), "")
         if role.startswith("ota_"):
-            group = "ota_hold"
-        else:
-            group = next((group for group, pattern in GROUPS if re.search(pattern, name)), "other")
+            ota[role[-1]] += density ** 2
+            continue
+        group = next((group for group, pattern in GROUPS if re.search(pattern, name)), "other")
         sums[group] += noise.integrated_rms(frequency, density, interval=CDS_INTERVAL) ** 2
-    return sums, broken, held_open
+    return sums, {port: np.sqrt(power) for port, power in ota.items()}, broken, held_open
 
 
-def ota_sampled(record, port, roles):
-    """OTA noise at the summing node in autozero, all of it sampled at release."""
-    frequency = record["frequency"]
+def ota_autozero(record, port, roles):
+    """Density of one port's OTA at its output in autozero, where the output is the summing node."""
     columns, broken = split_broken(device_columns(record))
     ota = [density for name, density in columns.items() if roles.get(core_device(name)) == f"ota_{port}"]
     if not ota:
         raise records.RecordError(f"the autozero record of port {port} has no OTA device")
-    return float(np.sqrt(sum(noise.integrated_rms(frequency, density) ** 2 for density in ota))), broken
+    return np.sqrt(sum(density ** 2 for density in ota)), broken
+
+
+def wiring_between(text, first, second):
+    """Extracted capacitance of the CDS core between two of its nets, 0 in a schematic."""
+    found = re.search(r"^\.subckt\s+cds_core\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise records.RecordError("the netlist has no cds_core")
+    total = 0.0
+    for line in found[1].splitlines()[1:]:
+        fields = line.split()
+        if len(fields) >= 4 and fields[0][0] in "cC" and {fields[1].lower(), fields[2].lower()} == {first, second}:
+            total += netlist_value(fields[3])
+    return total
+
+
+def netlist_value(text):
+    """A SPICE number with its scale suffix."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?f?", text.lower())
+    if not match:
+        raise records.RecordError(f"'{text}' is not a capacitance")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, None: 1.0}[match[2]]
+    return float(match[1]) * scale
 
 
 def logged(log, name):
@@ -114,29 +142,54 @@ def logged(log, name):
 def figures(folder, temperature, log_name="run.log"):
     log = (folder / log_name).read_text(errors="replace")
     gain = {port: logged(log, f"gain_fd_{port}") for port in "ab"}
-    follower = {port: logged(log, f"sf_gain_{port}") for port in "ab"}
     unit = logged(log, "cu_ff") * 1e-15
+    kelvin = noise.BOLTZMANN * (temperature + 273.15)
 
     roles = core_roles(folder)
+    circuit = (folder / "cells.spice").read_text(errors="replace")
     hold = records.read_wrdata(folder / "noise_hold.dat", needed=["frequency"], finite=False)
-    sums, broken, held_open = hold_contributions(hold, roles)
+    frequency = hold["frequency"]
+    sums, ota_hold, broken, held_open = hold_contributions(hold, roles)
     gain_diff = (gain["a"] + gain["b"]) / 2
     result = {f"{group}_uv": np.sqrt(power) / gain_diff * 1e6 for group, power in sums.items()}
-    hold_total = np.sqrt(sum(sums.values())) / gain_diff
+    power = sum(sums.values()) / gain_diff ** 2
 
-    # Autozero release of each port, referred to FD through the follower
-    ktc = noise.sampled_ktc(SUMMING_UNITS * unit, temperature)
-    release = []
+    # Sampled terms of each port, FD-referred through the noise gain the circuit gives them
+    # The charge that the autozero release leaves on the summing node reaches the
+    # output over Cf, so its kT C_sum variance is taken over Cs. C_sum / Cf is the
+    # noise gain, measured as the OTA's hold density over its autozero density.
+    release = {}
     for port in "ab":
-        ota, broken_az = ota_sampled(records.read_wrdata(folder / f"noise_az_{port}.dat", needed=["frequency"], finite=False), port, roles)
+        autozero = records.read_wrdata(folder / f"noise_az_{port}.dat", needed=["frequency"], finite=False)
+        if not np.array_equal(autozero["frequency"], frequency):
+            raise records.RecordError(f"the autozero record of port {port} has other frequencies than the hold record")
+        ota_az, broken_az = ota_autozero(autozero, port, roles)
         broken += broken_az
-        sampled = noise.quadrature(ktc, ota) / follower[port]
-        result[f"az_ota_{port}_uv"] = ota / follower[port] * 1e6
-        result[f"az_release_{port}_uv"] = sampled * 1e6
-        release.append(sampled)
-    result["az_ktc_uv"] = ktc / np.mean(list(follower.values())) * 1e6
-    result["hold_total_uv"] = hold_total * 1e6
-    result["vn_in_diff_uv"] = noise.quadrature(hold_total, *release) * 1e6
+        loop_gain = noise.noise_gain(frequency, ota_hold[port], ota_az, *GAIN_BAND)
+        feedback = FEEDBACK_UNITS * unit + wiring_between(circuit, f"out{port}", f"xamp{port}_sum")
+        summing = loop_gain * feedback
+
+        # The OTA's noise at the signal sample in hold against its value stored at the release
+        ota = noise.sampled_difference(frequency, ota_hold[port] / gain[port],
+                                       (loop_gain - 1) * ota_az / gain[port], CDS_INTERVAL)
+        ota_cds = noise.integrated_rms(frequency, ota_hold[port] / gain[port], interval=CDS_INTERVAL)
+        ktc = np.sqrt(kelvin * summing) / feedback / gain[port]
+        bridge = np.sqrt(kelvin / (BRIDGE_UNITS * unit)) * unit / feedback / gain[port]
+        result[f"noise_gain_{port}"] = loop_gain
+        result[f"c_sum_{port}_ff"] = summing * 1e15
+        result[f"c_parasitic_{port}_ff"] = (summing - (SAMPLING_UNITS + FEEDBACK_UNITS + 1) * unit) * 1e15
+        result[f"ota_{port}_uv"] = ota * 1e6
+        result[f"ota_hold_cds_{port}_uv"] = ota_cds * 1e6
+        result[f"az_ktc_{port}_uv"] = ktc * 1e6
+        result[f"bridge_ktc_{port}_uv"] = bridge * 1e6
+
+        # The model draws its hold noise from the fitted hold density with CDS, so its
+        # sampled part is what the sampled terms add to that
+        release[port] = noise.quadrature(ktc, bridge, np.sqrt(max(ota ** 2 - ota_cds ** 2, 0.0)))
+        result[f"release_{port}_uv"] = release[port] * 1e6
+        power += ota ** 2 + ktc ** 2 + bridge ** 2
+    result["hold_cds_uv"] = np.sqrt(sum(sums.values())) / gain_diff * 1e6
+    result["vn_in_diff_uv"] = np.sqrt(power) * 1e6
     result["devices_left_out"] = len(set(broken)) + len(held_open)
     return result, sorted(set(broken)), held_open
 

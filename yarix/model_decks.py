@@ -251,8 +251,8 @@ echo "point {code_a} $&outa_pre $&outa_post $&outb_pre $&outb_post $&cola_pre $&
     return deck(f"Port gain of the core at code {code_a} after a column step", header, netlist, body, control)
 
 
-def vpixel(header, netlist):
-    """VPIXEL's transfer to both ports, with RST high and in hold, each with and without a small step."""
+def vpixel(header, netlist, holds=(0, 1)):
+    """VPIXEL's transfer to both ports, with RST high (hold 0) and in hold (1), each with and without a small step."""
     body = f"""
 .param vstep = 0 rst_hold = 0
 {SUPPLIES}
@@ -270,7 +270,7 @@ Rtx tx 0 1k
 """
     nodes = {"outa": "outa", "outb": "outb"}
     control = f"""
-foreach hold 0 1
+foreach hold {' '.join(str(hold) for hold in holds)}
     foreach size 0 {VPIX_STEP:g}
         alterparam rst_hold = $hold
         alterparam vstep = $size
@@ -399,8 +399,12 @@ Rnin nin 0 1k
     return deck("Read noise of the pair in hold", header, netlist, body, control_of(NOISE_BENCH))
 
 
-def read(header, netlist, code_a, charge_a, charge_b):
-    """One transistor read of the pair at the controller's timing, port A at a trim code."""
+def read(header, netlist, code_a, charge_a, charge_b, early=None, record=None):
+    """One transistor read of the pair at the controller's timing, port A at a trim code.
+
+    With early (seconds after TX falls), both outputs are also measured at that
+    instant. With record, FD of both pixels is written there for the transfer fit.
+    """
     body = f"""
 {SUPPLIES}
 Vpixhi vpix_hi 0 {{vdd - 0.7}}
@@ -417,9 +421,22 @@ Ilightb pdb 0 PULSE(0 {{{charge_b:g} * qfs / 1u}} 0.1u 10n 10n 1u 1)
 {PIXEL_OPTIONS}
 """
     nodes = {"outa": "outa", "outb": "outb", "fda": "xpixa.fd", "fdb": "xpixb.fd"}
+    values = "$&outa_pre $&outa_post $&outb_pre $&outb_post $&fda_pre $&fda_post $&fdb_pre $&fdb_post"
+    instants = {"pre": READ_PRE, "post": READ_POST}
+    if early is not None:
+        instants["early"] = READ_TX_END + early
+        values += " $&outa_early $&outb_early"
+    if record:
+        analysis = f"""set wr_vecnames
+set wr_singlescale
+save v(outa) v(outb) v(xpixa.fd) v(xpixb.fd)
+tran 1n {seconds(READ_STOP)} 0 2n
+wrdata {record} v(xpixa.fd) v(xpixb.fd)"""
+    else:
+        analysis = f"tran 5n {seconds(READ_STOP)}"
     control = f"""
-tran 5n {seconds(READ_STOP)}
-{measures(nodes, {"pre": READ_PRE, "post": READ_POST})}
-echo "point $&outa_pre $&outa_post $&outb_pre $&outb_post $&fda_pre $&fda_post $&fdb_pre $&fdb_post"
+{analysis}
+{measures(nodes, instants)}
+echo "point {values}"
 """
     return deck(f"Transistor read of the pair, port A at code {code_a}", header, netlist, body, control)

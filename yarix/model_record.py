@@ -115,3 +115,10 @@ def fs_error_pct(model, transistor):
     if not (np.isfinite(model) and np.isfinite(transistor)) or transistor == 0:
         raise ValueError("the full-scale outputs must be finite, and the transistor one not zero")
     return float(abs(model - transistor) / abs(transistor) * 100)
+
+
+def relative_difference(first, second):
+    """Difference of two transfers over their mean, signed as first less second."""
+    if not (np.isfinite(first) and np.isfinite(second)) or first + second == 0:
+        raise ValueError("the transfers must be finite and their mean not zero")
+    return float((first - second) / ((first + second) / 2))
