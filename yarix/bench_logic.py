@@ -144,17 +144,57 @@ def simulate(program, arguments, log):
     return text
 
 
+def block_parameters(folder, header, circuit):
+    """Model parameters from the model bench's own block runs, written into the run folder."""
+    from . import bench_model, model_runs, netlist, records
+
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    print(f"logic: block runs at {corner} for the model's parameters", file=sys.stderr)
+    try:
+        values, _ = bench_model.block_runs(folder, header, circuit, temperature)
+    except (bench_model.BenchError, model_runs.ModelError, records.RecordError, netlist.NetlistError, ValueError) as error:
+        raise SimulationError(f"the block runs failed: {error}") from None
+    path = folder / "parameters.txt"
+    model_runs.write_parameters(path, values, [f"Channel model parameters at {corner}",
+                                               "From the logic bench's own ngspice block runs"])
+
+    # Say how far the committed file has drifted from this run
+    committed = ROOT / PARAMETERS
+    if committed.is_file():
+        try:
+            kept = model_runs.read_parameters(committed)
+        except model_runs.ModelError as error:
+            print(f"logic: {shown(committed)} cannot be read ({error})", file=sys.stderr)
+        else:
+            for name in ("gain_a", "gain_b", "trim_step_a", "cmp_coupling", "vpix_reset_a", "cmp_noise"):
+                if name in kept and values[name]:
+                    print(f"logic: {name} in {shown(committed)} lies {(kept[name] / values[name] - 1) * 100:+.3f}% "
+                          "from this run", file=sys.stderr)
+    return path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the logic bench and the reset test in Icarus")
     parser.add_argument("--bench", default=ROOT / BENCH, type=Path)
     parser.add_argument("--reset-test", default=ROOT / RESET_TEST, type=Path)
-    parser.add_argument("--parameters", default=ROOT / PARAMETERS, type=Path)
+    parser.add_argument("--parameters", type=Path,
+                        help="model parameters; by default the bench's own block runs under signoff, "
+                             f"or {PARAMETERS} by hand")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench", type=Path)
     options = parser.parse_args(argv)
-    folder = options.folder
+    folder = options.folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    header, circuit = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
 
     try:
+        # Take the parameters from the block runs where signoff gives a circuit
+        if options.parameters is None and header and circuit:
+            options.parameters = block_parameters(folder, header, circuit)
+        elif options.parameters is None:
+            options.parameters = ROOT / PARAMETERS
+            print(f"logic: no circuit given, so the bench runs on {PARAMETERS}", file=sys.stderr)
+
         # Controller around the channel model
         program = folder / "logic_tb.vvp"
         compile_bench([options.bench, ROOT / CONTROLLER, ROOT / MODEL], program)

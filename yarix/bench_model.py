@@ -27,7 +27,11 @@ EARLY_GRID = 10e-9
 AGREEMENT_LIMIT_PCT = 1.0
 
 # Mismatch seeds of the hold transfer runs
+# The kit's mismatch moves thresholds and mobility but no overlap or junction
+# capacitance, which set most of the hold transfer, so a stated difference is
+# run beside the measured one.
 HOLD_SEEDS = (1, 2, 3, 4, 5, 6)
+STATED_DIFFERENCE = 0.01
 
 # Noise fit band: above the weakly held autozero switch's own corner and below
 # the decade where the output's roll-off steepens past first order
@@ -475,7 +479,10 @@ def main():
     ripple_values = values | {"gain_a": values["gain_a"] * (1 + RIPPLE_GAIN_ERROR)}
     rippled = {}
     hold_mean = (values["vpix_hold_a"] + values["vpix_hold_b"]) / 2
-    for label, difference in (("matched", 0.0), ("measured", worst_difference), ("3sigma", 3 * sigma_difference)):
+    differences_run = {"matched": 0.0, "measured": worst_difference, "3sigma_plus": 3 * sigma_difference,
+                       "3sigma_minus": -3 * sigma_difference, "stated_plus": STATED_DIFFERENCE,
+                       "stated_minus": -STATED_DIFFERENCE}
+    for label, difference in differences_run.items():
         path = folder / f"parameters_ripple_{label}.txt"
         changes = {"vpix_hold_a": hold_mean * (1 + difference / 2), "vpix_hold_b": hold_mean * (1 - difference / 2)}
         model_runs.write_parameters(path, ripple_values | changes,
@@ -554,8 +561,10 @@ def main():
         "slip_trim_step_error_pct": slips["trim_step"],
         "slip_tau_error_pct": slips["tau"],
         "ripple_rej_db": rejection["measured"][0],
-        "ripple_rej_3sigma_db": rejection["3sigma"][0],
+        "ripple_rej_3sigma_db": min(rejection["3sigma_plus"][0], rejection["3sigma_minus"][0]),
+        "ripple_rej_stated_db": min(rejection["stated_plus"][0], rejection["stated_minus"][0]),
         "ripple_rej_matched_db": rejection["matched"][0],
+        "stated_difference_pct": STATED_DIFFERENCE * 100,
         "hold_difference_pct": worst_difference * 100,
         "hold_difference_sigma_pct": sigma_difference * 100,
         "hold_difference_samples": len(differences),
