@@ -216,11 +216,12 @@ def test_record_refuses_a_missing_file(tmp_path):
 
 # Block-run figures of the bench
 
-def pixel_log(folder, c_fd=8e-15, follower=0.85, dark=0.03, rows=None):
+def pixel_log(folder, c_fd=8e-15, follower=0.85, dark=0.03, rows=None, bow=0.0):
     charge = model_decks.full_scale_charge()
     lines = []
     for level in model_decks.PIXEL_CHARGES:
-        fd = dark + level * charge / c_fd
+        linear = level * charge / c_fd
+        fd = dark + linear * (1 + bow * linear)
         lines.append(f"point {level:g} 2.53 {2.53 - fd:.9g} 2.53 {2.53 - fd:.9g} 1.85 {1.85 - follower * fd:.9g} "
                      f"1.85 {1.85 - follower * fd:.9g}")
     (folder / "pixel.log").write_text("\n".join(lines[:rows]) + "\n")
@@ -237,6 +238,28 @@ def test_pixel_figures_of_a_known_sweep(tmp_path):
 def test_pixel_figures_follow_the_capacitance(tmp_path):
     pixel_log(tmp_path, c_fd=16e-15)
     assert bench_model.pixel_figures(tmp_path, model_decks.full_scale_charge())["c_fd_a"] == pytest.approx(16e-15)
+
+
+@pytest.mark.parametrize("bow", [-0.04, 0.04])
+def test_pixel_figures_fit_the_bow_up_to_half_scale(tmp_path, bow):
+    print("model bench: the FD bow is fitted below half scale and keeps its sign")
+    pixel_log(tmp_path, bow=bow)
+    result = bench_model.pixel_figures(tmp_path, model_decks.full_scale_charge())
+    assert result["c_fd_a"] == pytest.approx(8e-15, rel=1e-6)
+    assert result["fd_bow_a"] == pytest.approx(bow, rel=1e-4)
+    assert result["pixel_fs_error_a_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_pixel_full_scale_point_stays_out_of_the_fit(tmp_path):
+    print("model bench: a bent full-scale point moves the pixel's own error, not its capacitance")
+    pixel_log(tmp_path)
+    lines = (tmp_path / "pixel.log").read_text().splitlines()
+    fields = lines[-1].split()
+    fields[2] = f"{float(fields[2]) + 0.008:.9g}"
+    (tmp_path / "pixel.log").write_text("\n".join(lines[:-1] + [" ".join(fields)]) + "\n")
+    result = bench_model.pixel_figures(tmp_path, model_decks.full_scale_charge())
+    assert result["c_fd_a"] == pytest.approx(8e-15, rel=1e-6)
+    assert result["pixel_fs_error_a_pct"] < -0.5
 
 
 @pytest.mark.parametrize("c_fd, rows", [(8e-15, 4), (-8e-15, None)])
@@ -428,3 +451,89 @@ def test_noise_deck_takes_the_noise_bench_analyses(tmp_path):
     plain.write_text("Title\nR1 a 0 1k\n.end\n")
     with pytest.raises(ValueError):
         model_decks.control_of(plain)
+
+
+# Transfer and agreement figures
+
+TRANSFER_TIME = np.arange(0, 5.0e-6, 1e-9)
+
+
+def fd_record(step, kick, tail, tau):
+    final = 2.5 - step
+    fd = np.where(TRANSFER_TIME < model_decks.READ_TX, 2.5, final + kick)
+    after = TRANSFER_TIME >= model_decks.READ_TX_END
+    fd[after] = final + tail * np.exp(-(TRANSFER_TIME[after] - model_decks.READ_TX_END) / tau)
+    return fd
+
+
+def test_fd_transfer_of_a_known_read():
+    print("model bench: kick, tail and tail time constant of a known FD record")
+    found = bench_model.fd_transfer(TRANSFER_TIME, fd_record(0.4, 0.12, 0.075, 100e-9))
+    assert found["kick"] == pytest.approx(0.12, rel=1e-3)
+    assert found["tail"] == pytest.approx(0.075, rel=1e-3)
+    assert found["tau"] == pytest.approx(100e-9, rel=1e-3)
+    assert found["step"] == pytest.approx(0.4, rel=1e-3)
+    assert bench_model.fd_transfer(TRANSFER_TIME, fd_record(0.4, 0.12, 0.075, 200e-9))["tau"] == pytest.approx(200e-9, rel=1e-3)
+
+
+def test_fd_transfer_refuses_a_tail_from_below():
+    with pytest.raises(bench_model.BenchError):
+        bench_model.fd_transfer(TRANSFER_TIME, fd_record(0.4, 0.12, -0.075, 100e-9))
+
+
+def test_transfer_figures_of_known_laws(tmp_path):
+    print("model bench: excess laws from a dark and a half-scale read of each port")
+    half = {"a": fd_record(0.44, 0.12, 0.075, 100e-9), "b": fd_record(0.03, 0.07, 0.045, 70e-9)}
+    for name, (first, second) in (("transfer_a", (half["a"], half["b"])), ("transfer_b", (half["b"], half["a"]))):
+        text = " time v(xpixa.fd) v(xpixb.fd)\n" + "".join(
+            f" {moment:.6e} {one:.9e} {two:.9e}\n" for moment, one, two in zip(TRANSFER_TIME, first, second))
+        (tmp_path / f"{name}.dat").write_text(text)
+    result = bench_model.transfer_figures(tmp_path)
+    assert result["tx_kick_a"] == pytest.approx(0.07, rel=1e-3)
+    assert result["tx_kick_gain_a"] == pytest.approx(0.05 / 0.41, rel=1e-3)
+    assert result["fd_tail_gain_b"] == pytest.approx(0.03 / 0.41, rel=1e-3)
+    assert result["tau_fd_a"] == pytest.approx(100e-9, rel=1e-3)
+
+
+def test_transistor_read_takes_the_difference_in_order():
+    point = np.array([0.8, 2.2, 0.8, 0.81, 2.5, 1.7, 2.5, 2.47, 2.15, 0.79])
+    found = bench_model.transistor_read(None, point)
+    assert found["post"] == pytest.approx(1.39)
+    assert found["early"] == pytest.approx(1.36)
+
+
+@pytest.mark.parametrize("first, second, expected", [(0.241, 0.239, 0.00833333), (0.239, 0.241, -0.00833333)])
+def test_relative_difference_keeps_its_sign(first, second, expected):
+    assert model_record.relative_difference(first, second) == pytest.approx(expected, rel=1e-5)
+
+
+def test_relative_difference_refuses_a_garbled_transfer():
+    with pytest.raises(ValueError):
+        model_record.relative_difference(np.nan, 0.24)
+
+
+def test_mismatch_header_switches_the_kit_mismatch_on():
+    print("model bench: the mismatch header keeps everything but the switch and the seed")
+    text = ".param MC_MM_SWITCH=0\n.include models.spice\n.option seed=1 \n.temp 27\n"
+    made = bench_model.mismatch_header(text, 4)
+    assert ".param MC_MM_SWITCH=1" in made and ".option seed=4" in made and ".temp 27" in made
+    sampled = made.replace(".option seed=4", ".option seed=9")
+    assert bench_model.mismatch_header(sampled, 4) == sampled
+    with pytest.raises(bench_model.BenchError):
+        bench_model.mismatch_header(".include models.spice\n", 4)
+
+
+def test_model_early_sample_follows_the_tail(compiled):
+    print("model: the early sample lies between the pre level and the final level, and later with a longer tail")
+    values = model_runs.read_parameters(CASES / "parameters.txt")
+    charge = model_decks.full_scale_charge()
+    early = {}
+    for tau in (100e-9, 300e-9):
+        parameters = compiled.parent / f"parameters_tail{tau:g}.txt"
+        model_runs.write_parameters(parameters, values | {"tau_fd_a": tau, "tau_fd_b": tau})
+        record = model_runs.run(compiled, f"tail{tau:g}", parameters, 1, 1, charges=[(charge, 0.0)], code=32, early=240e-9)
+        assert record["read"]["code"][0] == 32
+        early_a, _ = model_record.steps(record["early"])
+        post_a, _ = model_record.steps(record["read"])
+        early[tau] = early_a[0] / post_a[0]
+    assert 0.5 < early[300e-9] < early[100e-9] < 1.0

@@ -420,7 +420,9 @@ def agreement(compiled, name, parameters, codes, reads, early):
 
     reads maps each code to its transistor read (A full, B dark); early is the
     code whose early sample is compared. Errors are in % of the transistor's
-    full-scale difference at that code.
+    full-scale difference at that code. The early sample is compared as the
+    share of the full-scale difference reached by then, so that it judges the
+    settling alone and leaves the gain to the full-scale comparisons.
     """
     charge = model_decks.full_scale_charge()
     errors = {}
@@ -435,8 +437,8 @@ def agreement(compiled, name, parameters, codes, reads, early):
         if code == early:
             early_a, early_b = model_record.steps(record["early"])
             model_early = early_a[0] - early_b[0]
-            errors["early"] = abs(model_early - transistor["early"]) / abs(transistor["post"]) * 100
-            errors["early_signed"] = (model_early - transistor["early"]) / abs(transistor["post"]) * 100
+            errors["early_signed"] = (model_early / (step_a[0] - step_b[0]) - transistor["early"] / transistor["post"]) * 100
+            errors["early"] = abs(errors["early_signed"])
             errors["early_model_mv"] = model_early * 1e3
     return errors
 

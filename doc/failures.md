@@ -170,3 +170,28 @@ starts, so each admittance is now printed as soon as it is computed.
 
 **A settling fit could take a moving output as its final value.** The fit now refuses a step
 that still moves in the last fifth of its window.
+
+**The model read 1.8% high at full scale once its FD capacitance came from half scale.** The
+FD step of the pixel sweep at tt grows by 0.206, 0.203, 0.199 and 0.195 V for each quarter of
+full-scale charge, so the conversion gain falls 3.6% across the swing. The linearity bench does
+not see this, because it judges the output against the FD step and not against charge. The model
+now takes the FD step as a quadratic in charge fitted up to half scale (c_fd and fd_bow), and the
+full-scale read at tt then agrees within 0.54% at code 0, 0.44% at the search's code 32 and 0.35%
+at code 63.
+
+**The model ran 11% ahead of the transistors 240 ns after TX fell.** It moved FD to its final
+level at TX's rising edge, while on transistors at tt FD sits 170 mV above its final level at the
+end of the transfer pulse and, after TX falls, approaches it with a time constant of about
+110 ns as the column settles. The output at that instant was still 3.7% short of its final value.
+The model now holds FD above its final level while TX is high, drops it to a tail when TX falls
+and lets the tail decay, with each level an affine function of the FD step. Both laws and the tail's
+time constant are fitted from two transistor reads of the pair at half-scale charge (one port
+dark in each). The early sample then agrees within 0.62%.
+
+**Each model read gave two early samples.** The early sample was taken on TX's falling edge in the
+testbench, and Icarus puts zero-width pulses on the controller's outputs at a clock edge. TX is now
+taken at mid clock, as every other sample is.
+
+**Icarus refused the model's table of parameter names.** Icarus 13 has no unpacked array
+parameters and compared strings wrongly in a case statement, so every name read as unknown and the
+check failed on a good file. The names sit in a plain string array and an if chain.
