@@ -9,7 +9,7 @@ LOGIC_SOURCES := logic/ctrl_cosim.v logic/ctrl.sv
 COSIM := build/logic/ctrl_cosim.so
 
 .PHONY: all logic logic-bench test channel sim trim-range crossings knee flow signoff layout layout-png datasheet-curves clean
-.PHONY: model-parameters model-codes model-spectrum model-ripple
+.PHONY: model-parameters model-codes model-spectrum model-ripple noise-check
 
 all: logic
 
@@ -93,6 +93,13 @@ model-spectrum:
 
 model-ripple:
 	$(PYTHON) -m yarix.model_sweeps ripple $(MODEL_PARAMETERS) build/model/ripple
+
+# Check the noise estimate's sampled terms against seeded transient reads at one corner
+NOISE_CHECK_RUN := build/signoff/noise-check/spec/model/$(CORNER)
+
+noise-check: layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/signoff/noise-check
+	set -o pipefail; $(PYTHON) -m yarix.noise_check $(NOISE_CHECK_RUN) | tee $(NOISE_CHECK_RUN)/noise_check.txt
 
 # Plot the datasheet's curves from a sign-off run, the knee sweep and the ripple sweep
 SPEC ?= build/signoff/yarix/spec

@@ -1,6 +1,7 @@
 """Transient check of the sampled noise terms"""
 
 import argparse
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -128,7 +129,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Check the sampled noise terms against a seeded transient run")
     parser.add_argument("run", type=Path, help="a model bench run folder, with its header, netlist and noise records")
     parser.add_argument("--reads", type=int, default=READS)
-    parser.add_argument("--temperature", type=float, default=27.0)
     options = parser.parse_args(argv)
     source = options.run.resolve()
     folder = source / "noise_check"
@@ -150,7 +150,10 @@ def main(argv=None):
     white = float(np.median(ota_az[band]))
     log = (source / "noise.log").read_text(errors="replace")
     unit = bench_noise.logged(log, "cu_ff") * 1e-15
-    kelvin = noise.BOLTZMANN * (options.temperature + 273.15)
+    temperature = re.search(r"^\.temp\s+(\S+)", Path(header).read_text(), re.M)
+    if not temperature:
+        raise RuntimeError(f"{header} sets no temperature")
+    kelvin = noise.BOLTZMANN * (float(temperature[1]) + 273.15)
 
     text = transfers(folder, header, circuit, switch)
     conductance = bench_noise.logged(text, "switch_g_az")
@@ -171,13 +174,14 @@ def main(argv=None):
     say(f"estimate at port A's output: kT/C {ktc * 1e6:.1f} uV, OTA white {ota * 1e6:.1f} uV, together {estimate * 1e6:.1f} uV")
 
     # Seeded transient runs and a quiet one for the noise-free levels
+    # Take the quiet level from the later reads, which must stand still against the noise
     levels = seeded_run(folder, header, circuit, 0, 0.0, 0.0, QUIET_READS)
-    if np.ptp(levels[1:]) > 1e-6:
+    if np.ptp(levels[1:]) > 0.02 * estimate:
         raise RuntimeError(f"the quiet reads move by {np.ptp(levels[1:]) * 1e6:.2f} uV")
     with ThreadPoolExecutor(len(SEEDS)) as pool:
         seeded = [pool.submit(seeded_run, folder, header, circuit, seed, ota_sigma, switch_sigma, options.reads)
                   for seed in SEEDS]
-        deviations = np.concatenate([run.result() - levels[-1] for run in seeded])
+        deviations = np.concatenate([run.result() - np.mean(levels[1:]) for run in seeded])
     measured = float(np.std(deviations, ddof=1))
     spread = measured / np.sqrt(2 * (deviations.size - 1))
     result = {"reads": deviations.size, "transient_uv": measured * 1e6, "transient_sigma_uv": spread * 1e6,
