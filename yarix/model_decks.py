@@ -140,12 +140,12 @@ Rvpselb bhi vpselb 1k
 """
 
 
-def core(code_a):
+def core(code_a, half=0):
     """The extracted core, port B at mid code, with the channel's output loads."""
     return f"""
-* CDS core, port A at code {code_a} and port B at {MID_CODE}
+* CDS core, port A at code {code_a} with half step {half} and port B at {MID_CODE}
 Xcore cola colb outa outb vref az azb
-+ {code_gates(code_a)}
++ {code_gates(code_a, half)}
 + {code_gates(MID_CODE)}
 + vbn vbnc vbp vbpc vdda 0 cds_core
 
@@ -222,14 +222,14 @@ end
     return deck("FD swing and follower gain of the pixel pair", header, netlist, body, control)
 
 
-def core_step(header, netlist, code_a, dark, step, record=None):
+def core_step(header, netlist, code_a, dark, step, record=None, half=0):
     """The core after a column step, with the comparator network after autozero."""
     body = f"""
 {SUPPLIES}
 {column_drive(dark, step, READ_TX)}
 {az_gates(READ_AZ_END)}
 {comparator_gates(READ_AZ_END + 0.1e-6)}
-{core(code_a)}
+{core(code_a, half)}
 .option reltol=1e-4
 """
     nodes = {"outa": "outa", "outb": "outb", "cola": "cola", "colb": "colb", "cmpp": "cmpp", "cmpn": "cmpn"}
@@ -250,8 +250,8 @@ echo "point {code_a} $&outa_pre $&outa_post $&outb_pre $&outb_post $&cola_pre $&
     return deck(f"Port gain of the core at code {code_a} after a column step", header, netlist, body, control)
 
 
-def vpixel(header, netlist):
-    """VPIXEL's transfer to both ports, with RST high and in hold, each with and without a small step."""
+def vpixel(header, netlist, holds=(0, 1)):
+    """VPIXEL's transfer to both ports, with RST high (hold 0) and in hold (1), each with and without a small step."""
     body = f"""
 .param vstep = 0 rst_hold = 0
 {SUPPLIES}
@@ -269,7 +269,7 @@ Rtx tx 0 1k
 """
     nodes = {"outa": "outa", "outb": "outb"}
     control = f"""
-foreach hold 0 1
+foreach hold {' '.join(str(hold) for hold in holds)}
     foreach size 0 {VPIX_STEP:g}
         alterparam rst_hold = $hold
         alterparam vstep = $size
@@ -398,8 +398,12 @@ Rnin nin 0 1k
     return deck("Read noise of the pair in hold", header, netlist, body, control_of(NOISE_BENCH))
 
 
-def read(header, netlist, code_a, charge_a, charge_b):
-    """One transistor read of the pair at the controller's timing, port A at a trim code."""
+def read(header, netlist, code_a, charge_a, charge_b, early=None, record=None, half=0):
+    """One transistor read of the pair at the controller's timing, port A at a trim code and half step.
+
+    With early (seconds after TX falls), both outputs are also measured at that
+    instant. With record, FD of both pixels is written there for the transfer fit.
+    """
     body = f"""
 {SUPPLIES}
 Vpixhi vpix_hi 0 {{vdd - 0.7}}
@@ -412,13 +416,26 @@ Ilightb pdb 0 PULSE(0 {{{charge_b:g} * qfs / 1u}} 0.1u 10n 10n 1u 1)
 {gate("tx", [(READ_TX, READ_TX_END)])}
 {az_gates(READ_AZ_END)}
 {comparator_gates(READ_AZ_END + 0.1e-6)}
-{core(code_a)}
+{core(code_a, half)}
 {PIXEL_OPTIONS}
 """
     nodes = {"outa": "outa", "outb": "outb", "fda": "xpixa.fd", "fdb": "xpixb.fd"}
+    values = "$&outa_pre $&outa_post $&outb_pre $&outb_post $&fda_pre $&fda_post $&fdb_pre $&fdb_post"
+    instants = {"pre": READ_PRE, "post": READ_POST}
+    if early is not None:
+        instants["early"] = READ_TX_END + early
+        values += " $&outa_early $&outb_early"
+    if record:
+        analysis = f"""set wr_vecnames
+set wr_singlescale
+save v(outa) v(outb) v(xpixa.fd) v(xpixb.fd)
+tran 1n {seconds(READ_STOP)} 0 2n
+wrdata {record} v(xpixa.fd) v(xpixb.fd)"""
+    else:
+        analysis = f"tran 5n {seconds(READ_STOP)}"
     control = f"""
-tran 5n {seconds(READ_STOP)}
-{measures(nodes, {"pre": READ_PRE, "post": READ_POST})}
-echo "point $&outa_pre $&outa_post $&outb_pre $&outb_post $&fda_pre $&fda_post $&fdb_pre $&fdb_post"
+{analysis}
+{measures(nodes, instants)}
+echo "point {values}"
 """
     return deck(f"Transistor read of the pair, port A at code {code_a}", header, netlist, body, control)

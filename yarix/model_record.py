@@ -6,16 +6,18 @@ import numpy as np
 
 from .records import RecordError
 
-HEADER = "# kind index time_us code clip pre_a pre_b post_a post_b"
-COLUMNS = ["index", "time_us", "code", "clip", "pre_a", "pre_b", "post_a", "post_b"]
-KINDS = ("cal", "read")
+HEADER = "# kind index time_us code half clip pre_a pre_b post_a post_b"
+COLUMNS = ["index", "time_us", "code", "half", "clip", "pre_a", "pre_b", "post_a", "post_b"]
+KINDS = ("cal", "read", "early")
 
 
 def read(path):
-    """Calibration and read rows of a model testbench record, as {kind: {column: array}}.
+    """Calibration, read and early rows of a model testbench record, as {kind: {column: array}}.
 
     A record must open with its header, number each kind's rows from 0 without
-    a gap, and close with an end line that counts both kinds.
+    a gap, and close with an end line that counts every kind. An early row holds
+    the read's pre samples and, in the post columns, the outputs a set time
+    after the transfer.
     """
     path = Path(path)
     if not path.is_file():
@@ -37,7 +39,7 @@ def read(path):
                 closed = [int(field) for field in fields[1:]]
             except ValueError:
                 raise RecordError(f"{path}:{number}: '{line}' is not an end line") from None
-            if len(closed) != 2:
+            if len(closed) != len(KINDS):
                 raise RecordError(f"{path}:{number}: '{line}' is not an end line")
             continue
         if fields[0] not in KINDS or len(fields) != len(COLUMNS) + 1:
@@ -50,14 +52,16 @@ def read(path):
             raise RecordError(f"{path}:{number}: '{line}' is not finite")
         if values[0] != len(rows[fields[0]]):
             raise RecordError(f"{path}:{number}: {fields[0]} row {values[0]:g} where {len(rows[fields[0]])} was due")
-        if not (0 <= values[2] <= 63 and values[3] in (0, 1)):
-            raise RecordError(f"{path}:{number}: code {values[2]:g} or clip {values[3]:g} out of range")
+        if not (0 <= values[2] <= 63 and values[2] == int(values[2]) and values[3] in (0, 1) and values[4] in (0, 1)):
+            raise RecordError(f"{path}:{number}: code {values[2]:g}, half step {values[3]:g} or clip {values[4]:g} "
+                              "out of range")
         rows[fields[0]].append(values)
 
     if closed is None:
         raise RecordError(f"{path}: the record has no end line, so the run stopped early")
-    if closed != [len(rows["cal"]), len(rows["read"])]:
-        raise RecordError(f"{path}: the end line counts {closed}, the record holds {len(rows['cal'])} and {len(rows['read'])}")
+    held = [len(rows[kind]) for kind in KINDS]
+    if closed != held:
+        raise RecordError(f"{path}: the end line counts {closed}, the record holds {held}")
     return {kind: {name: np.array([row[index] for row in found]) for index, name in enumerate(COLUMNS)}
             for kind, found in rows.items()}
 
@@ -112,3 +116,10 @@ def fs_error_pct(model, transistor):
     if not (np.isfinite(model) and np.isfinite(transistor)) or transistor == 0:
         raise ValueError("the full-scale outputs must be finite, and the transistor one not zero")
     return float(abs(model - transistor) / abs(transistor) * 100)
+
+
+def relative_difference(first, second):
+    """Difference of two transfers over their mean, signed as first less second."""
+    if not (np.isfinite(first) and np.isfinite(second)) or first + second == 0:
+        raise ValueError("the transfers must be finite and their mean not zero")
+    return float((first - second) / ((first + second) / 2))

@@ -41,9 +41,10 @@ def write_parameters(path, values, comments=()):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def port_gains(values, code):
-    """Both port gains with port A at a trim code, as the model sets them."""
-    return values["gain_a"] * (1 + values["trim_step_a"] * (code - MID_CODE)), values["gain_b"]
+def port_gains(values, code, half=0):
+    """Both port gains with port A at a trim code and half step, as the model sets them."""
+    return (values["gain_a"] * (1 + values["trim_step_a"] * (code - MID_CODE) + values["half_step_a"] * half),
+            values["gain_b"])
 
 
 def compile_model(folder):
@@ -59,11 +60,14 @@ def compile_model(folder):
     return target
 
 
-def run(compiled, name, parameters, reads, seed, charges=None, ripple=None, quiet_after_trim=False, minutes=20):
+def run(compiled, name, parameters, reads, seed, charges=None, ripple=None, quiet_after_trim=False, code=None,
+        half=0, early=None, minutes=20):
     """Run the model under the controller and return its checked record.
 
     charges are (port A, port B) pairs in coulombs, one for each read in turn.
-    ripple is (amplitude in V, frequency in Hz) on VPIXEL.
+    ripple is (amplitude in V, frequency in Hz) on VPIXEL. code and half force
+    port A's bank code and half step in place of the controller's, and early (in seconds after TX
+    falls) adds an early row to each read.
     """
     compiled = Path(compiled)
     folder = compiled.parent
@@ -79,6 +83,14 @@ def run(compiled, name, parameters, reads, seed, charges=None, ripple=None, quie
         arguments += [f"+ripple_amplitude={ripple[0]:.9g}", f"+ripple_hz={ripple[1]:.9g}"]
     if quiet_after_trim:
         arguments.append("+quiet_after_trim")
+    if code is not None:
+        if not 0 <= code <= 63:
+            raise ModelError(f"code {code} is not a bank code")
+        if half not in (0, 1):
+            raise ModelError(f"half step {half} is not 0 or 1")
+        arguments += [f"+code={int(code)}", f"+half={int(half)}"]
+    if early is not None:
+        arguments.append(f"+early_ns={early * 1e9:.6g}")
 
     log = folder / f"{name}.log"
     try:

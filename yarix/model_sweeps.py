@@ -58,13 +58,14 @@ def codes(values, compiled, folder):
         path = variant(folder, f"code{target}", values, {"gain_a": gain_a}, f"port A matched at code {target}")
         reads = model_runs.run(compiled, f"code{target}", path, len(CODE_CHARGES), target + 1,
                                charges=[(level * charge, 0.0) for level in CODE_CHARGES], quiet_after_trim=True)["read"]
-        found = int(reads["code"][0])
-        gain_now, _ = model_runs.port_gains(values | {"gain_a": gain_a}, found)
+        found, half = int(reads["code"][0]), int(reads["half"][0])
+        gain_now, _ = model_runs.port_gains(values | {"gain_a": gain_a}, found, half)
+        loaded = found + half * values["half_step_a"] / values["trim_step_a"]
         after = (gain_now * values["vpix_reset_a"]) / (values["gain_b"] * values["vpix_reset_b"]) - 1
         step_a, step_b = model_record.steps(reads)
         output = step_a - step_b
         slope, _ = linearity.fit_line(CODE_CHARGES, output)
-        return [target, found, int(reads["clip"][0]), after * 100, slope * 1e3, linearity.inl_pct(CODE_CHARGES, output)]
+        return [target, loaded, int(reads["clip"][0]), after * 100, slope * 1e3, linearity.inl_pct(CODE_CHARGES, output)]
 
     with ThreadPoolExecutor(WORKERS) as pool:
         table = list(pool.map(one, range(64)))
@@ -72,7 +73,7 @@ def codes(values, compiled, folder):
     table = np.array(table)
     inside = (table[:, 0] > 0) & (table[:, 0] < 63)
     return {
-        "code_error_worst": int(np.max(np.abs(table[inside, 1] - table[inside, 0]))),
+        "code_error_worst": float(np.max(np.abs(table[inside, 1] - table[inside, 0]))),
         "mismatch_after_worst_pct": float(np.max(np.abs(table[inside, 3]))),
         "clip_inside": int(np.sum(table[inside, 2])),
         "clip_at_ends": int(table[0, 2] + table[-1, 2]),
@@ -115,7 +116,7 @@ def spectrum(values, compiled, folder):
     def one(seed):
         reads = model_runs.run(compiled, f"spectrum{seed}", folder / "parameters.txt", SPECTRUM_READS, seed,
                                minutes=30)["read"]
-        gain_a, gain_b = model_runs.port_gains(values, int(reads["code"][0]))
+        gain_a, gain_b = model_runs.port_gains(values, int(reads["code"][0]), int(reads["half"][0]))
         return (reads["post_a"] - reads["post_b"]) / ((gain_a + gain_b) / 2)
 
     model_runs.write_parameters(folder / "parameters.txt", values, ["noise on"])
@@ -169,7 +170,7 @@ def ripple(values, compiled, folder):
         reads = model_runs.run(compiled, f"ripple{frequency:g}", rippled, count, 2,
                                ripple=(RIPPLE_AMPLITUDE, frequency), quiet_after_trim=True)["read"]
         code = int(reads["code"][0])
-        gain_a, gain_b = model_runs.port_gains(high, code)
+        gain_a, gain_b = model_runs.port_gains(high, code, int(reads["half"][0]))
         time = reads["time_us"] * 1e-6
         left = model_record.sine_amplitude(time, reads["post_a"] - reads["post_b"], frequency) / ((gain_a + gain_b) / 2)
         port = model_record.sine_amplitude(time, reads["post_a"], frequency) / gain_a
