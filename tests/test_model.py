@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from yarix import bench_model, lorentzian, model_decks, model_record, model_runs, records, settling
+from yarix import bench_model, lorentzian, model_decks, model_record, model_runs, netlist, records, settling
 
 CASES = Path(__file__).parent / "cases" / "model"
 
@@ -441,7 +441,13 @@ XMinp2 integm inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 p
 XMinn1 integp inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9"""
 
 
-@pytest.mark.parametrize("pair", [HALVES, "XMinp integm inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=18 ps=18"])
+EXTRACTED = """X4 tail inp integm vss sky130_fd_pr__nfet_g5v0d10v5 ad=2 pd=9 as=2 ps=9 w=4 l=4
+X9 integm inp tail vss sky130_fd_pr__nfet_g5v0d10v5 ad=2 pd=9 as=2 ps=9 w=4 l=4
+X2 integp inn tail vss sky130_fd_pr__nfet_g5v0d10v5 ad=2 pd=9 as=2 ps=9 w=4 l=4"""
+
+
+@pytest.mark.parametrize("pair", [HALVES, EXTRACTED,
+                                  "XMinp integm inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=18 ps=18"])
 def test_input_device_joins_the_halves(tmp_path, pair):
     print("model bench: the comparator's input device is the sum of its drawn halves")
     (tmp_path / "cmp_sa.spice").write_text(COMPARATOR.format(pair=pair))
@@ -452,9 +458,37 @@ def test_input_device_joins_the_halves(tmp_path, pair):
 
 @pytest.mark.parametrize("pair", ["", HALVES.replace("w=4 l=4 ad=2", "w=4 l=2 ad=2", 1), HALVES.replace("w=4", "w=4u", 1)])
 def test_input_device_refuses_a_missing_or_unequal_pair(tmp_path, pair):
+    print("model bench: an input device that is missing or drawn of unequal parts must fail")
     (tmp_path / "cmp_sa.spice").write_text(COMPARATOR.format(pair=pair))
     with pytest.raises(bench_model.BenchError):
         bench_model.input_device(tmp_path / "cmp_sa.spice")
+
+
+LATCH = """.subckt cmp_sa inp inn clk cmp vdda vddl vss
+X7 outm outp integm vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
+X8 integp outm outp vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2
+{extra}
+.ends
+"""
+
+
+def test_latch_probe_finds_the_device_by_its_nets(tmp_path):
+    (tmp_path / "cmp_sa.spice").write_text(LATCH.format(extra=""))
+    assert model_decks.latch_probe(tmp_path / "cmp_sa.spice") == "@m.xcmp.x7.msky130_fd_pr__nfet_g5v0d10v5[vth]"
+
+
+@pytest.mark.parametrize("extra", ["X9 outm outp integm vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2",
+                                   "X9 integm outp outm vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2"])
+def test_latch_probe_refuses_two_devices(tmp_path, extra):
+    (tmp_path / "cmp_sa.spice").write_text(LATCH.format(extra=extra))
+    with pytest.raises(netlist.NetlistError):
+        model_decks.latch_probe(tmp_path / "cmp_sa.spice")
+
+
+def test_latch_probe_refuses_a_missing_latch(tmp_path):
+    (tmp_path / "cmp_sa.spice").write_text(LATCH.format(extra="").replace("X7 outm outp integm", "X7 outm outp vss"))
+    with pytest.raises(netlist.NetlistError):
+        model_decks.latch_probe(tmp_path / "cmp_sa.spice")
 
 
 def calibration_log(folder, admittance=True):

@@ -254,29 +254,30 @@ def calibration_figures(folder, text, window, gains):
 
 
 def input_device(path):
-    """The comparator's input device line, renamed for the noise deck.
+    """The comparator's input device on inp, its parallel parts joined, as one line for the noise deck.
 
-    The drawn comparator splits XMinp into halves (XMinp1, XMinp2), which are
-    joined here into one device of their total width and junctions.
+    The drawn comparator splits each input device into halves, and its
+    extracted netlist renames them, so the parts are found by their nets.
     """
     circuits = netlist.subcircuits(Path(path).read_text(errors="replace"))
-    if "cmp_sa" not in circuits:
-        raise BenchError("the netlist has no cmp_sa")
-    halves = [fields for fields in circuits["cmp_sa"][1] if re.fullmatch(r"xminp\d*", fields[0].lower())]
-    if not halves:
-        raise BenchError("cmp_sa has no input device XMinp")
-    sizes = [dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field) for fields in halves]
-    if len({fields[5].lower() for fields in halves}) > 1 or len({size.get("l") for size in sizes}) > 1:
-        raise BenchError("the halves of XMinp differ in model or length")
+    try:
+        parts = netlist.devices_between(circuits, "cmp_sa", "inp", ("integm", "tail"))
+    except netlist.NetlistError as error:
+        raise BenchError(str(error)) from None
+    if not parts:
+        raise BenchError("cmp_sa has no input device from integm to tail with its gate on inp")
+    if len({model for _, model, _ in parts}) > 1 or len({size.get("l") for _, _, size in parts}) > 1:
+        raise BenchError("the parts of the input device differ in model or length")
+    sizes = [size for _, _, size in parts]
     try:
         joined = {key: sum(float(size[key]) for size in sizes)
                   for key in ("w", "ad", "as", "pd", "ps") if all(key in size for size in sizes)}
     except ValueError as error:
-        raise BenchError(f"XMinp has a size that is not a plain number: {error}") from None
+        raise BenchError(f"the input device has a size that is not a plain number: {error}") from None
     if "w" not in joined:
-        raise BenchError("XMinp has no w")
+        raise BenchError("the input device has no w")
     parameters = [f"{key}={joined[key]:g}" if key in joined else f"{key}={value}" for key, value in sizes[0].items()]
-    return " ".join(["Xpair", "d", "g", "s", "0", halves[0][5], *parameters])
+    return " ".join(["Xpair", "d", "g", "s", "0", parts[0][1], *parameters])
 
 
 def strongarm_noise(folder, text, window):

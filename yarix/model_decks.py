@@ -3,6 +3,8 @@
 import re
 from pathlib import Path
 
+from .netlist import NetlistError, devices_between, subcircuits
+
 ROOT = Path(__file__).resolve().parents[1]
 PHOTODIODE = ROOT / "benches" / "photodiode.inc"
 NOISE_BENCH = ROOT / "benches" / "noise.sp"
@@ -283,6 +285,16 @@ end
     return deck("VPIXEL transfer to both ports", header, netlist, body, control)
 
 
+def latch_probe(netlist):
+    """The threshold probe of the latch NMOS on outm, found by its nets in the netlist."""
+    circuits = subcircuits(Path(netlist).read_text(errors="replace"))
+    found = devices_between(circuits, "cmp_sa", "outp", ("outm", "integm"))
+    if len(found) != 1:
+        raise NetlistError(f"cmp_sa has {len(found)} latch devices from outm to integm, not one")
+    name, model, _ = found[0]
+    return f"@m.xcmp.{name}.m{model}[vth]"
+
+
 def calibration(header, netlist, record):
     """One calibration cycle: the 0.4 V VPIXEL step through the select switch, then one comparison.
 
@@ -307,7 +319,7 @@ Iproben 0 cmpn dc 0 ac 0
 {PIXEL_OPTIONS}
 """
     nodes = {"outa": "outa", "outb": "outb", "cmpp": "cmpp", "cmpn": "cmpn"}
-    latch = "@m.xcmp.xmlatchnm.msky130_fd_pr__nfet_g5v0d10v5[vth]"
+    latch = latch_probe(netlist)
     control = f"""
 set wr_vecnames
 set wr_singlescale

@@ -84,3 +84,23 @@ def core_roles(devices):
         if role not in roles.values():
             raise NetlistError(f"the core has no device in the role {role}")
     return roles
+
+
+def devices_between(circuits, circuit, gate, ends):
+    """MOS devices of one subcircuit with that gate net and those two channel nets.
+
+    Each is (name, model, parameters), with the name in lower case. Devices are
+    found by their nets, because an extracted netlist renames them.
+    """
+    if circuit not in circuits:
+        raise NetlistError(f"the netlist has no subcircuit {circuit}")
+    found = []
+    for fields in circuits[circuit][1]:
+        nodes = [field.lower() for field in fields[1:] if "=" not in field]
+        if len(nodes) != 5:
+            continue
+        drain, device_gate, source, _, model = nodes
+        if device_gate == gate and {drain, source} == set(ends):
+            parameters = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+            found.append((fields[0].lower(), model, parameters))
+    return found
