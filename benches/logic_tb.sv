@@ -213,8 +213,8 @@ module logic_tb;
             end else begin
                 step_a = out_a - pre_a;
                 step_b = out_b - pre_b;
-                expected_a = port_gain_a(trima, trimh) * charge_a / dut.c_fd_a;
-                expected_b = dut.gain_b * charge_b / dut.c_fd_b;
+                expected_a = port_gain_a(trima, trimh) * fd_swing(charge_a, dut.c_fd_a, dut.fd_bow_a);
+                expected_b = dut.gain_b * fd_swing(charge_b, dut.c_fd_b, dut.fd_bow_b);
                 reads_judged++;
                 $display("  read at %0.1f us: steps %.2f and %.2f mV, expected %.2f and %.2f mV, difference %.2f mV",
                          $realtime / 1000.0, step_a * 1e3, step_b * 1e3, expected_a * 1e3, expected_b * 1e3,
@@ -224,6 +224,12 @@ module logic_tb;
             end
         end
     end
+
+    // FD swing of a charge, with the bow of the FD capacitance over the swing
+    // The transfer's excess decays with tau_fd, about 0.1 us, so it is gone by the second sample.
+    function automatic real fd_swing(input real charge, input real c_fd, input real bow);
+        fd_swing = charge / c_fd * (1.0 + bow * charge / c_fd);
+    endfunction
 
     function automatic bit near(input real seen, input real expected);
         real full_scale;
