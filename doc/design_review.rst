@@ -309,3 +309,87 @@ the schematic core, before it was drawn, also met every row.
      - 0.19
      - 0.11
      - 0.09
+
+Review of the release
+---------------------
+
+The first release was reviewed as a whole, and its findings D1 to D11 are
+below, with E4 from the review of the plan for the channel at column pitch.
+Each repair names the test or run that covers it. The mutation counts come
+from the logic bench run by hand in Icarus on a scratch copy of
+logic/ctrl.sv, with model/parameters_tt.txt as written by ``make
+model-parameters`` on the drawn core and comparator, against the 29 cases of
+the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Id
+     - Failing case
+     - Repair
+     - Test or run that covers it
+   * - D1
+     - Both search registers floor their crossings, so the rounded mean loaded
+       into the bank is half a step low on average and up to one step off. The
+       nominal channel runs ended at code 31 with 0.094% left.
+     - The controller loads the two registers' sum plus one in half steps.
+       Bits 6 to 1 drive the bank and bit 0 a half-step element on port A's
+       bridge (cds_net's XChalf, W 5 um, L 2.65 um, with its own level shifter
+       and the pin trimah), which is off during the search and when both
+       registers end at 0. Port B's half step is tied off.
+     - Channel bench in CI (mismatch_after_signed_pct, trim_code, trim_half).
+       ``signoff sim signoff/yarix.toml channel --corner tt --samples 0``:
+       code 31 with the half step, -0.047% from -0.0001%. ``make trim-range``:
+       +2.04% to -0.024% (code 8 and the half step), -2.00% to -0.017%
+       (code 55 and the half step), and +6.47% beyond the span to 3.53% at
+       code 0 with the half step off and CLIP high. The logic bench's five
+       fractional_offset cases (matches 4.85 codes below, 0.5 above and 5.15
+       above mid code, comparator offsets of 0, 1.37 and 2.71 codes either
+       way), judged at half a step widened by the half step's error.
+   * - E4
+     - A half-step element kept on during the search, or used in it and
+       rounded away, still leaves up to 0.99 step.
+     - The element is searched without and only loaded, as in D1.
+     - As D1.
+   * - D2
+     - The logic bench never checked the read timing or a read.
+     - Every gate of the start-up wait, of each calibration cycle and of each
+       read is checked at every clock against the datasheet's timing tables,
+       and read_known_pairs reads four known charge pairs through the model and
+       judges each port's step against gain times the FD swing.
+     - SAMPLE at clock 30 instead of 47: 29 of 29 cases missed. TX high for
+       one clock: 29 of 29. RST falling at clock 21, after AZ: 29 of 29.
+   * - D3
+     - Dropping the majority of three passed all cases, and two port-offset
+       cases were judged against the controller's own registers.
+     - Both registers are judged against their computed codes in every
+       noise-free case, the port-offset cases included. Three cases force
+       the comparator's answers on the last bit (straight and swapped votes
+       101 and 010, 011 and 100, 110 and 001), which single out a first,
+       middle or last vote, an OR and an AND.
+     - First vote only: 1 case missed (forced_votes_011_100). Any one vote:
+       3. All three votes: 3. The swapped decision left uninverted, the
+       logic fault of signoff/yarix.toml: 27.
+   * - D4
+     - The reset test passed a controller whose tick is never reset.
+     - The reset test also checks the controller's state (phase, tick,
+       comparison, registers, votes, CLIP) for unknown bits, counts them into
+       reset_unknown_outputs, and the logic bench refuses a run in which
+       calibration does not end or no read is sampled.
+     - With tick's reset removed: 6 state bits unknown, calibration never
+       ended and no read was sampled, so the logic bench prints no figures.
+   * - D6
+     - The logic bench ran on committed parameters that only a hand-run
+       target writes.
+     - The logic bench takes its parameters from its own block runs at tt,
+       through the sign-off header and netlist, with the drawn blocks
+       extracted, and prints how far model/parameters_tt.txt lies from them.
+     - Logic bench in CI (its log names the block runs).
+   * - D8
+     - The comparator's offset figure named no run.
+     - The drawn comparator has its own configuration, signoff/comparator.toml,
+       with an offset search at the calibration common mode.
+     - ``signoff run signoff/comparator.toml``: worst of 20 samples 4.02 mV at
+       tt, 3.86 mV at slow and 5.07 mV at fast, 1.86, 1.75 and 2.10 mV rms,
+       against 7.5 mV.
