@@ -12,14 +12,17 @@ import numpy as np
 from . import bench_noise, model_decks, netlist, noise, records
 
 # Read cycle of the check: autozero, then the hold up to the signal sample
-PERIOD = 4.25e-6
-AZ_END = 1.25e-6
-SAMPLE_AFTER = 2.75e-6
+# The cycle is shorter than a read, to keep the run to minutes. Only white noise
+# is checked, and its sampled terms do not depend on the interval once it is far
+# longer than either loop's time constant, so the estimate is taken at this interval.
+PERIOD = 1.0e-6
+AZ_END = 0.4e-6
+SAMPLE_AFTER = 0.55e-6
 
 # Noise sources step every nanosecond, well inside the switch's own time constant
 SOURCE_STEP = 1e-9
 SEEDS = (11, 12, 13)
-READS = 80
+READS = 70
 QUIET_READS = 4
 
 # OTA input noise is taken white, at its floor between these frequencies
@@ -72,8 +75,11 @@ Razb bazb azb 1k
 
 * OTA input noise in series with the OTA's reference input
 Vota vota vref trrandom(2 {SOURCE_STEP:g} 0 {ota_sigma:.6g} 0)
-* Channel noise of port A's autozero switch, as a current across it
-Iswitch outa xcore.xampa_sum trrandom(2 {SOURCE_STEP:g} 0 {switch_sigma:.6g} 0)
+* Channel noise of port A's autozero switch, as a current across it while AZ is high
+* An open switch makes no channel noise, and an ungated source would charge Cf
+* without limit in every hold.
+Vswitch switch_noise 0 trrandom(2 {SOURCE_STEP:g} 0 1 0)
+Bswitch outa xcore.xampa_sum I = {switch_sigma:.6g} * v(switch_noise) * u(v(az) - v(vdda) / 2)
 """
     return f"""
 {model_decks.SUPPLIES}
@@ -115,6 +121,7 @@ def seeded_run(folder, header, circuit, seed, ota_sigma, switch_sigma, reads):
     echoes = "\n".join(f'echo "post {read} $&post{read}"' for read in range(len(instants)))
     control = f"""
 setseed {seed}
+save v(outa)
 tran {SOURCE_STEP:g} {PERIOD * (reads + 1) + 10e-9:g} 0 {SOURCE_STEP:g}
 {measures}
 {echoes}

@@ -195,3 +195,11 @@ taken at mid clock, as every other sample is.
 **Icarus refused the model's table of parameter names.** Icarus 13 has no unpacked array
 parameters and compared strings wrongly in a case statement, so every name read as unknown and the
 check failed on a good file. The names sit in a plain string array and an if chain.
+
+## Noise check
+
+**The first seeded transient read 5.4 mV rms against a 249 uV estimate.** The current source that
+stands for the autozero switch's channel noise stayed on through the hold, so it charged Cf as a
+random walk in every read. The source is now gated by AZ, because an open switch makes no channel
+noise. The same run was killed for memory at 8 GB because it kept every node at 1 ns steps, and
+the deck now saves port A's output alone.
