@@ -5,14 +5,15 @@ of their two port outputs. Each pixel has its own single-ended port: a cascoded 
 a switched-capacitor CDS amplifier of gain 2 around a folded-cascode OTA. Ripple and noise on
 the pixel supply (VPIXEL) and on the shared bias reach both ports alike and cancel in the
 difference, as far as the port gains match. At start-up the controller steps VPIXEL by 0.4 V,
-compares the two output steps on a StrongARM comparator and sets a 6-bit capacitor bank in
-port A until its gain matches port B. The comparison is made twice a decision, with the
+compares the two output steps on a StrongARM comparator and sets a 6-bit capacitor bank and a
+half-step element in port A until its gain matches port B. The comparison is made twice a decision, with the
 comparator's inputs straight and swapped, so the comparator's own offset cancels.
 
 Every analog block uses 5 V devices on VDDA. The controller (logic/ctrl.sv) is synthesisable
-SystemVerilog on VDDL, and 14 level shifters carry its gates to VDDA. The two CDS amplifiers
-are drawn as one core (cds_core) with a common-centroid array of 178 MIM units. The other
-blocks are schematic netlists with junction areas and estimated wire loads.
+SystemVerilog on VDDL, and 15 level shifters carry its gates to VDDA. The two CDS amplifiers
+are drawn as one core (cds_core) with a common-centroid array of 178 MIM units and the two
+half-step units, and the StrongARM comparator (cmp_sa) is drawn at the 40 um slice pitch. The
+other blocks are schematic netlists with junction areas and estimated wire loads.
 
 ## Block diagram
 
@@ -21,14 +22,14 @@ blocks are schematic netlists with junction areas and estimated wire loads.
     |      |                                        |         |
   [vpix_sel] <- VPSEL                               |     [bias_gen] -> vbn vbnc vbp vbpc
     |  vpix (shared rail)                           |
-    +--[pixel4t A]--cola--[col_load]   [cds_core: cds_amp A + cds_amp B]
+    +--[pixel4t A]--cola--[col_load]   [cds_core: cds_amp A + cds_amp B]  (drawn)
     |                      \----------> cola          OUTA ----+------> next stage (1 pF)
     +--[pixel4t B]--colb--[col_load]    colb          OUTB ----|-+----> next stage (1 pF)
-                           \---------->       TRIMA[5:0]       | |
+                           \---------->   TRIMA[5:0], TRIMAH   | |
                                                  SWAP, CRST -> [cmp_input] swap, 8 Cu, reset to VREF
                                                                   |
-                                                     CMPCLK -> [cmp_sa] -> CMP (VDDL) -> controller
- controller (logic/ctrl.sv) -> RST TX SEL AZ CRST VPSEL SWAP CMPCLK TRIMA -> [ls_up] x14 -> VDDA gates
+                                                     CMPCLK -> [cmp_sa] (drawn) -> CMP (VDDL) -> controller
+ controller (logic/ctrl.sv) -> RST TX SEL AZ CRST VPSEL SWAP CMPCLK TRIMA TRIMAH -> [ls_up] x15 -> VDDA gates
 ```
 
 ## Pins
@@ -49,6 +50,7 @@ own pins (clock, reset and its status outputs) are those of the module `ctrl`.
 | outa, outb | output | 0.8 V (dark) to 2.2 V (full scale) | port outputs, for a next stage of 1 pF each |
 | rst, tx, sel, az, crst, vpsel, swap, cmpclk | input | VDDL CMOS | pixel, CDS and comparator gates from the controller |
 | trima5 to trima0 | input | VDDL CMOS | port A's trim code, most significant bit first; port B is fixed at code 32 |
+| trimah | input | VDDL CMOS | port A's half step, which adds half a trim step; port B's is off |
 | cmp | output | VDDL CMOS | comparator decision, valid while CMPCLK is high |
 | clk | input (ctrl) | VDDL CMOS, 10 MHz | controller clock |
 | rst_n | input (ctrl) | VDDL CMOS, active low | controller reset; the start-up trim runs after its release |
@@ -110,7 +112,9 @@ VPIXEL.
 The cycles are two measurement reads at mid code (with and without the step), sixteen
 comparisons (five decisions of one straight and one swapped comparison each, then three of
 each on the last bit, decided by majority), and two measurement reads at the final code.
-The final code is the rounded mean of the two registers.
+The controller loads the two registers' sum plus one in half steps. Bits 6 to 1 of that sum
+are the final code on TRIMA and bit 0 drives TRIMAH, except when both registers end at 0, where
+TRIMAH stays low so that the bank keeps its full reach. TRIMAH is low during the search.
 
 The search covers a port mismatch of up to 31 codes less the comparator's effective offset in
 codes on either side. One code is about 0.087% of gain, or 0.56 mV at the comparator, so with
@@ -181,41 +185,57 @@ release noise is in it, as it is in the read_noise row.
 
 ### Logic bench
 
-The logic bench (benches/logic_tb.sv) runs logic/ctrl.sv around the model with the typical
-parameters in model/parameters_tt.txt, noise off unless stated. Every expectation is computed
-from the parameters the bench loads. A case inside the span passes when the final code lies
-within one code of the match, the mismatch left is within 0.5% and CLIP stays low. Beyond the
-span CLIP must be asserted and the code must be the clamped mean of the two registers.
+The logic bench (benches/logic_tb.sv) runs logic/ctrl.sv around the model, with parameters
+from its own block runs at tt on the drawn core and comparator, noise off unless stated. Every
+expectation is computed from the parameters the bench loads. At every clock after reset it
+checks each gate against the timing tables above. In a case without noise both registers must
+end at the codes that the parameters give, and inside the span the loaded value (code plus the
+half step) must lie within the larger of the half step and the step less the half step of the
+match, which is 0.60 code with the tt parameters (trim step 0.0866%, half step 0.0522%). The
+noise cases add 1.73 codes, the 0.15% noise line of the trim budget. Beyond the span CLIP must
+be asserted and the code must be the clamped mean of the two registers.
 
-| case | mismatch before trim | match code | final code | mismatch after trim | CLIP |
-|---|---|---|---|---|---|
-| typical | +0.001% | 32.00 | 32 | +0.001% | 0 |
-| port A gain +2% | +2.000% | 9.57 | 9 | -0.049% | 0 |
-| port A gain -2% | -2.000% | 55.38 | 55 | -0.031% | 0 |
-| comparator offset +15 mV, gain +2% | +2.000% | 9.57 | 18 | +0.753% | 1, beyond the span |
-| comparator offset +15 mV, gain -2% | -2.000% | 55.38 | 45 | -0.887% | 1, beyond the span |
-| comparator offset -15 mV, gain +2% | +2.000% | 9.57 | 18 | +0.753% | 1, beyond the span |
-| comparator offset -15 mV, gain -2% | -2.000% | 55.38 | 45 | -0.887% | 1, beyond the span |
-| comparator offset +15 mV | +0.001% | 32.00 | 32 | +0.001% | 0 |
-| comparator offset -15 mV | +0.001% | 32.00 | 32 | +0.001% | 0 |
-| comparator offset +7.5 mV, gain -1.5% | -1.500% | 49.45 | 49 | -0.037% | 1, beyond the span |
-| comparator offset -7.5 mV, gain +1.5% | +1.500% | 15.10 | 15 | -0.007% | 0 |
-| port A gain +1% | +1.000% | 20.68 | 20 | -0.059% | 0 |
-| gain +1%, port offsets +5 and -5 mV | +1.000% | 20.68 | 20 | -0.059% | 0 |
-| gain +1%, port offsets -5 and +5 mV | +1.000% | 20.68 | 20 | -0.059% | 0 |
-| noise on, gain +1% | +1.000% | 20.68 | 21 | +0.029% | 0 |
-| noise on, gain -1% | -1.000% | 43.58 | 43 | -0.049% | 0 |
-| beyond the span, port A high | | | 0 | +0.724% | 1 |
-| beyond the span, port A low | | | 63 | -0.760% | 1 |
-| reset in the middle of the search | +0.001% | 32.00 | 32 | +0.001% | 0 |
-| sequence order over a start-up and six reads | | | | | 0 faults |
+| case | mismatch before trim | match code | comparator offset (codes) | loaded code | mismatch after trim | CLIP |
+|---|---|---|---|---|---|---|
+| typical | -0.001% | 32.00 | 0 | 32 and the half step | +0.051% | 0 |
+| port A gain +2% | +2.000% | 9.36 | 0 | 9 and the half step | +0.021% | 0 |
+| port A gain -2% | -2.000% | 55.54 | 0 | 55 and the half step | +0.004% | 0 |
+| comparator offset +15 mV, gain +2% | +2.000% | 9.36 | +27.1 | 18 and the half step | +0.816% | 1, beyond the span |
+| comparator offset +15 mV, gain -2% | -2.000% | 55.54 | +28.2 | 45 and the half step | -0.845% | 1, beyond the span |
+| comparator offset -15 mV, gain +2% | +2.000% | 9.36 | -27.1 | 18 and the half step | +0.816% | 1, beyond the span |
+| comparator offset -15 mV, gain -2% | -2.000% | 55.54 | -28.2 | 45 and the half step | -0.845% | 1, beyond the span |
+| comparator offset +15 mV | -0.001% | 32.00 | +27.7 | 32 | -0.001% | 0 |
+| comparator offset -15 mV | -0.001% | 32.00 | -27.7 | 32 | -0.001% | 0 |
+| comparator offset +7.5 mV, gain -1.5% | -1.500% | 49.56 | +14.1 | 49 and the half step | +0.002% | 1, beyond the span |
+| comparator offset -7.5 mV, gain +1.5% | +1.500% | 14.93 | -13.6 | 15 | +0.005% | 0 |
+| port A gain +1% | +1.000% | 20.56 | 0 | 20 and the half step | +0.003% | 0 |
+| gain +1%, port offsets +5 and -5 mV | +1.000% | 20.56 | 0 | 20 and the half step | +0.003% | 0 |
+| gain +1%, port offsets -5 and +5 mV | +1.000% | 20.56 | 0 | 20 and the half step | +0.003% | 0 |
+| matches 27.14, 32.49 and 37.14, no offset | +0.422%, -0.043%, -0.444% | | 0 | 27, 32 and 37, each with the half step | +0.039%, +0.009%, +0.039% | 0 |
+| the same matches, offset +1.37 codes | | | +1.37 | 27, 32 and the half step, 37 | -0.013%, +0.009%, -0.013% | 0 |
+| the same matches, offset -1.37 codes | | | -1.37 | as +1.37 | as +1.37 | 0 |
+| the same matches, offset +2.71 codes | | | +2.71 | as +1.37 | as +1.37 | 0 |
+| the same matches, offset -2.71 codes | | | -2.71 | as +1.37 | as +1.37 | 0 |
+| last-bit votes forced 101 and 010 | +0.300% | 28.54 | 0 | 29 | +0.039% | 0 |
+| last-bit votes forced 011 and 100 | +0.300% | 28.54 | 0 | 29 | +0.039% | 0 |
+| last-bit votes forced 110 and 001 | +0.300% | 28.54 | 0 | 29 | +0.039% | 0 |
+| noise on, gain +1% | +1.000% | 20.56 | 0 | 21 and the half step | +0.090% | 0 |
+| noise on, gain -1% | -1.000% | 43.65 | 0 | 44 | +0.029% | 0 |
+| beyond the span, port A high | | | 0 | 0 | +0.718% | 1 |
+| beyond the span, port A low | -3.349% | 71.99 | 0 | 63 and the half step | -0.703% | 1 |
+| four known charge pairs read after a start-up | | | | | each step within 0.01% of full scale of gain times the FD swing | |
+| reset in the middle of the search | -0.001% | 32.00 | 0 | 32 and the half step | +0.051% | 0 |
+| sequence order over a start-up and six reads | | | | | 0 timing faults | |
 
 With 15 mV (about 27 codes) the span left is smaller than a 2% mismatch, so those four cases
-must raise CLIP, and they do. The case of 7.5 mV with -1.5% needs 31.1 codes of room above
-mid code and the bank has 31, so it lies just beyond the span as well. With the offset alone, both registers end 27 codes either side of
-the match and the mean lands on it. The noise cases are judged against 2.72 codes, taken from
-the 0.15% noise line of the trim budget. The reset test holds rst_n low with CMP unknown and
-found no unknown or floating output bit in 198 checks during reset and 9,212 after it.
+must raise CLIP, and they do. The case of 7.5 mV with -1.5% needs about 31.6 codes of room above
+mid code and the bank has 31, so it lies just beyond the span as well. With the offset alone,
+both registers end about 27 codes either side of the match and their mean lands on it. The
+forced votes single out a first, middle or last vote, an OR and an AND of the three, so a
+controller that drops the majority misses at least one of those cases. The reset test holds
+rst_n low with CMP unknown and found no unknown or floating output or state bit in 198 checks
+during reset and 9,212 after it, and the controller finished its calibration and sampled six
+reads after the release.
 
 ### Crossings
 
