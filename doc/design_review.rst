@@ -393,3 +393,58 @@ the bench.
      - ``signoff run signoff/comparator.toml``: worst of 20 samples 4.02 mV at
        tt, 3.86 mV at slow and 5.07 mV at fast, 1.86, 1.75 and 2.10 mV rms,
        against 7.5 mV.
+   * - D5
+     - model_agreement compared the full-scale difference at the search's code
+       alone, with the FD capacitance taken from the same pixel run, so a trim
+       step ten times too large or a time constant three times too long still
+       agreed.
+     - The model bench reads the pair on transistors at codes 0 and 63 as
+       well as at the search's code and half step, and samples each read about
+       three time constants after TX falls. The FD capacitance is taken at half
+       scale, with the bow of FD over the swing as a parameter of its own, so
+       the full-scale point tests the pixel. fs_error_pct is the worst of the
+       four comparisons.
+     - Model bench in CI (fs_error_code0_pct, fs_error_search_pct,
+       fs_error_code63_pct, fs_error_early_pct). Each run also repeats the
+       comparison with the two slips: at tt (``make model-parameters``) they
+       give 25.3% and 9.5% against the 1% limit, and the clean model 0.55%.
+   * - D7
+     - The model's ripple rejection carried no port difference in the VPIXEL
+       hold transfer, which the trim cannot correct.
+     - The model bench measures the hold transfer of each port under six
+       fixed-seed mismatch samples and runs the model at the worst measured
+       difference, at three sigma of the six, and at a stated 1%.
+     - Model bench in CI: ripple_rej_db (worst measured difference),
+       ripple_rej_3sigma_db and ripple_rej_stated_db. At tt the difference is
+       0.16% at worst (0.09% sigma), which gives 104.0 dB, 99.6 dB at three
+       sigma and 88.0 dB at 1%.
+   * - D9
+     - The model ran on a parameter file without its Lorentzian, trim-step
+       and hold-transfer lines.
+     - The model requires every named parameter exactly once, and each
+       Lorentzian pair up to the count it is given.
+     - tests/test_model.py, which runs the model on
+       tests/cases/model/parameters_cut.txt and on files with a line dropped
+       or repeated.
+   * - D11
+     - The noise estimate referred the autozero release's kT/C to FD through
+       the follower alone and counted the OTA twice.
+     - Each sampled term goes through the noise gain that the circuit gives
+       it, measured on the extracted core, and the OTA is counted once, as its
+       hold-phase value at the sample against its autozero-phase value at the
+       release (doc/noise_estimate.md).
+     - Noise bench in CI at every corner, which prints every term. The seeded
+       transient check of the sampled terms runs outside CI with ``make
+       noise-check``.
+   * - D10
+     - Layout of the first core: adjacent bus lines, AABB mirrors without
+       dummies, 7.4% MIM density and a routing script.
+     - Open. It goes with the core's redraw as a 40 um strip.
+     -
+   * - E1, E2, E3, E5
+     - Bias sent along the line as voltages, one VPIXEL switch pair at the
+       line's end, bias lines charging the whole line at start-up, and the
+       core's height at the slice pitch.
+     - Open. They go with the slice, its local bias, its VPIXEL switches and
+       its start-up bench.
+     -

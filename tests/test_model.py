@@ -366,6 +366,7 @@ def test_model_refuses_a_cut_parameter_file(compiled):
     lambda text: text + "lorentz_rms_a_1 50e-6\nlorentz_tau_a_1 1e-5\nlorentz_rms_b_1 50e-6\nlorentz_tau_b_1 1e-5\n",
     lambda text: text + "gain_b 1.75\n",
     lambda text: text.replace("tau_fd_b 100e-9\n", ""),
+    lambda text: text.replace("half_step_a 0.0005\n", ""),
 ])
 def test_model_wants_every_parameter_once(compiled, edit, tmp_path):
     print("model: a missing, repeated or uncounted parameter must fail")
