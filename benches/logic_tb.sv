@@ -294,9 +294,9 @@ module logic_tb;
         #30 rst_n = 1'b1;
     endtask
 
-    // Wait for the end of calibration and a number of reads
-    task automatic run_start_up(input int reads, output bit ended);
-        int clocks, first;
+    // Wait for the end of calibration
+    task automatic wait_for_calibration(output bit ended);
+        int clocks;
         clocks = 0;
         @(negedge clk);
         while (cal && clocks < START_UP_CLOCKS) begin
@@ -304,6 +304,12 @@ module logic_tb;
             clocks++;
         end
         ended = !cal;
+    endtask
+
+    // Wait for the end of calibration and a number of reads
+    task automatic run_start_up(input int reads, output bit ended);
+        int clocks, first;
+        wait_for_calibration(ended);
         first = transfers;
         clocks = 0;
         while (ended && transfers - first < reads && clocks < reads * READ_CLOCKS) begin
@@ -483,13 +489,7 @@ module logic_tb;
         judged_before = reads_judged;
         misses_before = read_misses;
         release_reset();
-        clocks = 0;
-        @(negedge clk);
-        while (cal && clocks < START_UP_CLOCKS) begin
-            @(negedge clk);
-            clocks++;
-        end
-        ended = !cal;
+        wait_for_calibration(ended);
         judging_reads = 1'b1;
         for (index = 0; index < 4 && ended; index++) begin
             charge_a = fraction_a[index] * 0.8 * dut.c_fd_a;
