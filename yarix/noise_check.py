@@ -51,7 +51,7 @@ def model_decks_failure(text):
     return ""
 
 
-def core_body(ota_sigma, switch_sigma, static=False):
+def core_body(ota_sigma, switch, static=False):
     """Both ports at mid code on a quiet column, port A with its seeded sources."""
     core = model_decks.core(model_decks.MID_CODE).replace("Xcore cola colb outa outb vref az azb",
                                                           "Xcore cola colb outa outb vota az azb")
@@ -75,11 +75,15 @@ Razb bazb azb 1k
 
 * OTA input noise in series with the OTA's reference input
 Vota vota vref trrandom(2 {SOURCE_STEP:g} 0 {ota_sigma:.6g} 0)
-* Channel noise of port A's autozero switch, as a current across it while AZ is high
-* An open switch makes no channel noise, and an ungated source would charge Cf
-* without limit in every hold.
-Vswitch switch_noise 0 trrandom(2 {SOURCE_STEP:g} 0 1 0)
-Bswitch outa xcore.xampa_sum I = {switch_sigma:.6g} * v(switch_noise) * u(v(az) - v(vdda) / 2)
+* Channel noise of port A's autozero switch, as a current across each device
+* Each device's noise current follows the square root of its conductance, taken
+* from its overdrive in triode, so that it fades as the switch opens. A source at
+* the on-conductance would charge Cf without limit in every hold.
+Vnoisen noisen 0 trrandom(2 {SOURCE_STEP:g} 0 1 0)
+Vnoisep noisep 0 trrandom(2 {SOURCE_STEP:g} 0 1 0)
+.func relu(x) {{x * u(x)}}
+Bswitch outa xcore.xampa_sum I = {switch["sigma_n"]:.6g} * v(noisen) * sqrt(relu(v(az) - v(xcore.xampa_sum) - {switch["vt_n"]:.6g}) / {switch["drive_n"]:.6g})
++ + {switch["sigma_p"]:.6g} * v(noisep) * sqrt(relu(v(xcore.xampa_sum) - v(azb) - {switch["vt_p"]:.6g}) / {switch["drive_p"]:.6g})
 """
     return f"""
 {model_decks.SUPPLIES}
@@ -92,14 +96,23 @@ Bswitch outa xcore.xampa_sum I = {switch_sigma:.6g} * v(switch_noise) * u(v(az) 
 
 
 def transfers(folder, header, circuit, switch):
-    """Gain from the OTA's reference input to port A's output, in autozero and in a weakly held hold."""
-    conductance = " + ".join(f"@m.xcore.{name}.m{model}[gds]" for name, model in switch)
+    """Gain from the OTA's reference input to port A's output, in autozero and in a weakly held hold.
+
+    The autozero operating point also gives each switch device's conductance and threshold.
+    """
+    prints = []
+    for name, model in switch:
+        kind = "n" if "nfet" in model else "p"
+        for parameter in ("gds", "vth"):
+            prints += [f"let value = @m.xcore.{name}.m{model}[{parameter}]", f'echo "switch_{parameter}_{kind} = $&value"']
+    prints += ["let value = v(xcore.xampa_sum)", 'echo "switch_sum_v = $&value"', "let value = v(vdda)",
+               'echo "switch_vdd_v = $&value"']
+    newline = "\n"
     control = f"""
 set wr_vecnames
 set wr_singlescale
 op
-let conductance = {conductance}
-echo "switch_g_az = $&conductance"
+{newline.join(prints)}
 ac dec 20 1k 1g
 wrdata transfer_az.dat v(outa)
 alterparam az_level = 1.0
@@ -110,12 +123,12 @@ ac dec 20 1k 1g
 wrdata transfer_hold.dat v(outa)
 """
     text = model_decks.deck("Reference-input gain of port A in autozero and in hold", header, circuit,
-                            core_body(0, 0, static=True), control)
+                            core_body(0, None, static=True), control)
     return run(folder, "transfers", text)
 
 
-def seeded_run(folder, header, circuit, seed, ota_sigma, switch_sigma, reads):
-    body = core_body(ota_sigma, switch_sigma)
+def seeded_run(folder, header, circuit, seed, ota_sigma, switch, reads):
+    body = core_body(ota_sigma, switch)
     instants = [AZ_END + SAMPLE_AFTER + PERIOD * read for read in range(1, reads + 1)]
     measures = "\n".join(f"meas tran post{read} find v(outa) at={instant * 1e9:.6g}n" for read, instant in enumerate(instants))
     echoes = "\n".join(f'echo "post {read} $&post{read}"' for read in range(len(instants)))
@@ -136,9 +149,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Check the sampled noise terms against a seeded transient run")
     parser.add_argument("run", type=Path, help="a model bench run folder, with its header, netlist and noise records")
     parser.add_argument("--reads", type=int, default=READS)
+    parser.add_argument("--sources", choices=("both", "ota", "switch"), default="both",
+                        help="which seeded sources act, to see each term alone")
     options = parser.parse_args(argv)
     source = options.run.resolve()
-    folder = source / "noise_check"
+    folder = source / ("noise_check" if options.sources == "both" else f"noise_check_{options.sources}")
     folder.mkdir(exist_ok=True)
     header, circuit = str(source / "header.spice"), str(source / "cells.spice")
 
@@ -163,11 +178,23 @@ def main(argv=None):
     kelvin = noise.BOLTZMANN * (float(temperature[1]) + 273.15)
 
     text = transfers(folder, header, circuit, switch)
-    conductance = bench_noise.logged(text, "switch_g_az")
+    summing, supply = bench_noise.logged(text, "switch_sum_v"), bench_noise.logged(text, "switch_vdd_v")
+    found = {f"{parameter}_{kind}": bench_noise.logged(text, f"switch_{parameter}_{kind}")
+             for parameter in ("gds", "vth") for kind in "np"}
+    conductance = found["gds_n"] + found["gds_p"]
     hold_gain = records.read_wrdata(folder / "transfer_hold.dat", needed=["v(outa)"])
     az_gain = records.read_wrdata(folder / "transfer_az.dat", needed=["v(outa)"])
-    ota_sigma = white * np.sqrt(1 / (2 * SOURCE_STEP))
-    switch_sigma = np.sqrt(4 * kelvin * conductance / (2 * SOURCE_STEP))
+    ota_sigma = white * np.sqrt(1 / (2 * SOURCE_STEP)) * (options.sources != "switch")
+    scale = float(options.sources != "ota")
+    sources = {"vt_n": found["vth_n"], "vt_p": abs(found["vth_p"]),
+               "drive_n": supply - summing - found["vth_n"], "drive_p": summing - abs(found["vth_p"])}
+    sources |= {f"sigma_{kind}": scale * np.sqrt(4 * kelvin * found[f"gds_{kind}"] / (2 * SOURCE_STEP)) for kind in "np"}
+
+    # Leave out a device that is off at the summing node's level (the PMOS at VREF)
+    for kind in "np":
+        if sources[f"drive_{kind}"] <= 0:
+            sources[f"sigma_{kind}"], sources[f"drive_{kind}"] = 0.0, 1.0
+    quiet_sources = sources | {"sigma_n": 0.0, "sigma_p": 0.0}
     say(f"OTA white floor {white * 1e9:.1f} nV/rtHz, switch conductance {conductance * 1e6:.1f} uS, noise gain {loop_gain:.3f}")
 
     # Estimate at port A's output, as the noise bench makes it
@@ -177,16 +204,16 @@ def main(argv=None):
     later = white * np.abs(hold_gain["v(outa)"])
     earlier = (loop_gain - 1) * white * np.abs(az_gain["v(outa)"])
     ota = noise.sampled_difference(hold_gain["frequency"], later, earlier, SAMPLE_AFTER)
-    estimate = noise.quadrature(ktc, ota)
+    estimate = noise.quadrature(ktc * (options.sources != "ota"), ota * (options.sources != "switch"))
     say(f"estimate at port A's output: kT/C {ktc * 1e6:.1f} uV, OTA white {ota * 1e6:.1f} uV, together {estimate * 1e6:.1f} uV")
 
     # Seeded transient runs and a quiet one for the noise-free levels
     # Take the quiet level from the later reads, which must stand still against the noise
-    levels = seeded_run(folder, header, circuit, 0, 0.0, 0.0, QUIET_READS)
+    levels = seeded_run(folder, header, circuit, 0, 0.0, quiet_sources, QUIET_READS)
     if np.ptp(levels[1:]) > 0.02 * estimate:
         raise RuntimeError(f"the quiet reads move by {np.ptp(levels[1:]) * 1e6:.2f} uV")
     with ThreadPoolExecutor(len(SEEDS)) as pool:
-        seeded = [pool.submit(seeded_run, folder, header, circuit, seed, ota_sigma, switch_sigma, options.reads)
+        seeded = [pool.submit(seeded_run, folder, header, circuit, seed, ota_sigma, sources, options.reads)
                   for seed in SEEDS]
         deviations = np.concatenate([run.result() - np.mean(levels[1:]) for run in seeded])
     measured = float(np.std(deviations, ddof=1))
