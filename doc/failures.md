@@ -200,6 +200,9 @@ check failed on a good file. The names sit in a plain string array and an if cha
 
 **The first seeded transient read 5.4 mV rms against a 249 uV estimate.** The current source that
 stands for the autozero switch's channel noise stayed on through the hold, so it charged Cf as a
-random walk in every read. The source is now gated by AZ, because an open switch makes no channel
-noise. The same run was killed for memory at 8 GB because it kept every node at 1 ns steps, and
-the deck now saves port A's output alone.
+random walk in every read. Gated by AZ, the source still read 234 uV against the 180 uV of
+the kT C_sum term, because it kept the on-conductance's noise current while the switch opened and
+its resistance rose. Each switch device's noise current now follows the square root of its
+conductance, taken from its overdrive in triode, and the switch alone reads 126 uV. The first run
+was also killed for memory at 8 GB because it kept every node at 1 ns steps, and the deck now
+saves port A's output alone.

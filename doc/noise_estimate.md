@@ -46,3 +46,29 @@ CDS transfer and once in autozero integrated from 1 Hz. The two errors nearly ca
 figure moves little. The OTA now carries about 64% of the variance at fast and the autozero
 switch about 25%. A larger Cs and Cf at the same ratio lowers the kT/C term as the square root of
 their size, and less wiring and gate on the summing node lowers the noise gain that the OTA sees.
+
+## Transient check
+
+`make noise-check CORNER=tt` runs the model bench at the corner and then checks the sampled terms
+against seeded transient reads of the extracted core. A trrandom source in series with the OTA's
+reference input carries the OTA's white floor, taken from its autozero density between 2 MHz and
+5 MHz, and a current across port A's autozero switch carries each switch device's channel noise,
+4kT times its conductance, following its overdrive as the switch opens. The read cycle is shortened
+to 0.4 us of autozero and 0.55 us of hold, and the estimate is taken at that interval. Three seeds
+of 70 reads each give 210 reads, and the rms of the output against a quiet run is known to about
+5% at one sigma. You can run each source alone with `python3 -m yarix.noise_check RUN --sources
+ota` or `switch`.
+
+These runs are on the tt model bench run's extracted core, in uV rms at port A's output.
+
+| source | estimate | transient, 210 reads |
+|---|---|---|
+| autozero switch alone | 180.2 (kT C_sum) | 125.8 +- 6.2 |
+| OTA white floor alone | 172.2 | 228.2 +- 11.2 |
+| both, in quadrature | 249.3 | 260.5 +- 8.9 |
+
+The two terms together agree within 5%, so the estimate of the sampled noise stands at tt, but each
+term alone does not. The switch leaves about 0.79 pF worth of kT/C charge on the summing node, not
+the 1.61 pF of C_sum, because the OTA loop is still acting while the switch opens. The OTA's
+sampled noise is 25% above its estimate, which takes the phases of the two transfers as equal.
+Until the split is understood, read the two terms of the noise bench as one figure.
