@@ -34,6 +34,7 @@ module channel_model #(
     real tx_kick_a, tx_kick_b, tx_kick_gain_a, tx_kick_gain_b;
     real fd_tail_a, fd_tail_b, fd_tail_gain_a, fd_tail_gain_b;
     real tau_fd_a, tau_fd_b;
+    real fd_fall_a, fd_fall_b;
     real gain_a, gain_b;
     real trim_step_a, trim_step_b;
     real half_step_a;
@@ -53,13 +54,13 @@ module channel_model #(
     integer seed;
 
     // Names that every parameter file must give exactly once
-    localparam int NAMES = 38;
+    localparam int NAMES = 40;
     string NAME [0:NAMES-1] = '{
         "vref", "vpix_step", "c_fd_a", "c_fd_b", "fd_bow_a", "fd_bow_b", "gain_a", "gain_b",
         "trim_step_a", "trim_step_b", "half_step_a", "offset_a", "offset_b", "vpix_reset_a", "vpix_reset_b",
         "vpix_hold_a", "vpix_hold_b", "tau_a", "tau_b", "slew_a", "slew_b",
         "tx_kick_a", "tx_kick_b", "tx_kick_gain_a", "tx_kick_gain_b", "fd_tail_a", "fd_tail_b",
-        "fd_tail_gain_a", "fd_tail_gain_b", "tau_fd_a", "tau_fd_b", "release_a", "release_b",
+        "fd_tail_gain_a", "fd_tail_gain_b", "tau_fd_a", "tau_fd_b", "fd_fall_a", "fd_fall_b", "release_a", "release_b",
         "cmp_coupling", "cmp_offset", "cmp_noise", "noise_on", "lorentz_count"};
     int given [0:NAMES-1];
     int given_lorentz [0:3][0:LORENTZIANS-1];
@@ -98,6 +99,8 @@ module channel_model #(
         else if (name == "fd_tail_gain_b") fd_tail_gain_b = value;
         else if (name == "tau_fd_a")       tau_fd_a = value;
         else if (name == "tau_fd_b")       tau_fd_b = value;
+        else if (name == "fd_fall_a")      fd_fall_a = value;
+        else if (name == "fd_fall_b")      fd_fall_b = value;
         else if (name == "release_a")      release_a = value;
         else if (name == "release_b")      release_b = value;
         else if (name == "cmp_coupling")   cmp_coupling = value;
@@ -164,7 +167,7 @@ module channel_model #(
                     $fatal(1, "channel_model: %s gives Lorentzian %0d of kind %0d %0d times with lorentz_count %0d",
                            path, index, kind, given_lorentz[kind][index], count);
         if (!(c_fd_a > 0 && c_fd_b > 0 && gain_a > 0 && gain_b > 0 && tau_a > 0 && tau_b > 0 && tau_fd_a > 0
-              && tau_fd_b > 0 && slew_a > 0 && slew_b > 0 && cmp_coupling > 0 && vpix_step > 0))
+              && tau_fd_b > 0 && fd_fall_a > 0 && fd_fall_b > 0 && slew_a > 0 && slew_b > 0 && cmp_coupling > 0 && vpix_step > 0))
             $fatal(1, "channel_model: %s: a gain, capacitance, time constant or slew rate is not positive", path);
         for (index = 0; index < count; index++)
             if (!(lorentz_tau_a[index] > 0 && lorentz_tau_b[index] > 0))
@@ -215,6 +218,7 @@ module channel_model #(
     real fd_reset_a, fd_reset_b, vpix_released;
     real lost_a, lost_b, excess_a, excess_b;
     real input_a, input_b;
+    real column_a, column_b;
     always @* begin
         if (pix_rst) begin
             input_a = vpix_reset_a * vpix;
@@ -239,8 +243,8 @@ module channel_model #(
             target_a = vref + offset_a;
             target_b = vref + offset_b;
         end else begin
-            target_a = vref + offset_a + gain_now_a * (stored_a - input_a);
-            target_b = vref + offset_b + gain_now_b * (stored_b - input_b);
+            target_a = vref + offset_a + gain_now_a * (stored_a - column_a);
+            target_b = vref + offset_b + gain_now_b * (stored_b - column_b);
         end
     end
 
@@ -263,6 +267,11 @@ module channel_model #(
             noise_b += state_b[index];
         end
     endtask
+
+    // Follow a level at once upwards and at a limited rate downwards, over one step
+    function automatic real follow(input real now, input real level, input real fall);
+        follow = level < now - fall * STEP_NS * 1.0e-9 ? now - fall * STEP_NS * 1.0e-9 : level;
+    endfunction
 
     // Slew, then first-order settling over one step
     function automatic real settle(input real now, input real target, input real tau, input real slew);
@@ -300,6 +309,8 @@ module channel_model #(
         released_a = 0.0;
         released_b = 0.0;
         fd_reset_a = 0.0;
+        column_a = 0.0;
+        column_b = 0.0;
         fd_reset_b = 0.0;
         vpix_released = 0.0;
         lost_a = 0.0;
@@ -357,13 +368,17 @@ module channel_model #(
 
             // Autozero release: store the input, the hold noise and the sampled release noise
             if (was_az && !az) begin
-                stored_a = input_a;
-                stored_b = input_b;
+                stored_a = column_a;
+                stored_b = column_b;
                 noise_stored_a = noise_a;
                 noise_stored_b = noise_b;
                 released_a = noise_on * release_a * normal();
                 released_b = noise_on * release_b * normal();
             end
+
+            // Let the column follow FD, falling no faster than its load discharges it
+            column_a = follow(column_a, input_a, fd_fall_a);
+            column_b = follow(column_b, input_b, fd_fall_b);
 
             if (sel) begin
                 settled_a = settle(settled_a, target_a, tau_a, slew_a);

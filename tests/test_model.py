@@ -554,14 +554,35 @@ def test_fd_transfer_refuses_a_tail_from_below():
         bench_model.fd_transfer(TRANSFER_TIME, fd_record(0.4, 0.12, -0.075, 100e-9))
 
 
+def column_record(rate):
+    """A column that falls at a given rate for 50 ns after TX falls, and holds before and after."""
+    fall = np.clip(TRANSFER_TIME - model_decks.READ_TX_END, 0, 50e-9)
+    return 1.6 - rate * fall
+
+
+@pytest.mark.parametrize("rate", [2e6, 5e6])
+def test_column_fall_of_a_known_ramp(rate):
+    print("model bench: the column's fastest fall after TX falls")
+    assert bench_model.column_fall(TRANSFER_TIME, column_record(rate)) == pytest.approx(rate, rel=1e-3)
+
+
+def test_column_fall_refuses_a_column_that_does_not_fall():
+    with pytest.raises(bench_model.BenchError):
+        bench_model.column_fall(TRANSFER_TIME, column_record(-2e6))
+
+
 def test_transfer_figures_of_known_laws(tmp_path):
     print("model bench: excess laws from a dark and a half-scale read of each port")
     half = {"a": fd_record(0.44, 0.12, 0.075, 100e-9), "b": fd_record(0.03, 0.07, 0.045, 70e-9)}
-    for name, (first, second) in (("transfer_a", (half["a"], half["b"])), ("transfer_b", (half["b"], half["a"]))):
-        text = " time v(xpixa.fd) v(xpixb.fd)\n" + "".join(
-            f" {moment:.6e} {one:.9e} {two:.9e}\n" for moment, one, two in zip(TRANSFER_TIME, first, second))
+    columns = {"a": column_record(2e6), "b": column_record(3e6)}
+    for name, (first, second) in (("transfer_a", ("a", "b")), ("transfer_b", ("b", "a"))):
+        text = " time v(xpixa.fd) v(xpixb.fd) v(cola) v(colb)\n" + "".join(
+            f" {moment:.6e} {one:.9e} {two:.9e} {three:.9e} {four:.9e}\n"
+            for moment, one, two, three, four in zip(TRANSFER_TIME, half[first], half[second], columns[first], columns[second]))
         (tmp_path / f"{name}.dat").write_text(text)
     result = bench_model.transfer_figures(tmp_path)
+    assert result["col_fall_a"] == pytest.approx(2e6, rel=1e-3)
+    assert result["col_fall_b"] == pytest.approx(2e6, rel=1e-3)
     assert result["tx_kick_a"] == pytest.approx(0.07, rel=1e-3)
     assert result["tx_kick_gain_a"] == pytest.approx(0.05 / 0.41, rel=1e-3)
     assert result["fd_tail_gain_b"] == pytest.approx(0.03 / 0.41, rel=1e-3)

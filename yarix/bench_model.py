@@ -152,15 +152,32 @@ def fd_transfer(time, fd):
             "step": records.value_at(time, fd, model_decks.READ_PRE) - final}
 
 
+def column_fall(time, column):
+    """Fastest fall of the column line once TX has fallen, in V/s.
+
+    FD drops back by the transfer gate's kick as TX falls, and the column can
+    follow it only as fast as its load discharges the column line against the
+    CDS input, which a column step from a source does not show.
+    """
+    window = (time >= model_decks.READ_TX_END) & (time <= model_decks.READ_TX_END + TAIL_WINDOW)
+    if window.sum() < 20:
+        raise BenchError("the record holds too little of the column after TX falls")
+    if column[window][-1] >= column[window][0]:
+        raise BenchError("the column does not fall after TX falls")
+    return -float(np.min(np.gradient(column[window], time[window])))
+
+
 def transfer_figures(folder):
-    """Per port, the excess laws over the FD step from a dark read and a half-scale read."""
+    """Per port, the excess laws over the FD step from a dark read and a half-scale read, and the column's fall rate."""
     result = {}
     for port in "ab":
         found = {}
         for level, name in (("dark", "transfer_b" if port == "a" else "transfer_a"),
                             ("half", f"transfer_{port}")):
-            record = records.read_wrdata(folder / f"{name}.dat", needed=[f"v(xpix{port}.fd)"])
+            record = records.read_wrdata(folder / f"{name}.dat", needed=[f"v(xpix{port}.fd)", f"v(col{port})"])
             found[level] = fd_transfer(record["time"], record[f"v(xpix{port}.fd)"])
+            if level == "half":
+                result[f"col_fall_{port}"] = column_fall(record["time"], record[f"v(col{port})"])
         dark, half = found["dark"], found["half"]
         moved = half["step"] - dark["step"]
         if moved <= 0:
@@ -323,10 +340,11 @@ def parameters_from(pixel, transfer, core, vpixel, calibration, comparator, fitt
     # Port B's bank is tied to mid code, so it takes port A's measured step
     values["trim_step_a"] = values["trim_step_b"] = core["trim_step"]
     values["half_step_a"] = core["half_step"]
+    values |= {f"fd_fall_{port}": transfer[f"col_fall_{port}"] / pixel[f"follower_{port}"] for port in "ab"}
     values |= {f"offset_{port}": core[f"offset_{port}"] for port in "ab"}
     values |= {f"{name}_{port}": vpixel[f"{name}_{port}"] for name in ("vpix_reset", "vpix_hold") for port in "ab"}
     values |= {f"{name}_{port}": core[f"{name}_{port}"] for name in ("tau", "slew") for port in "ab"}
-    values |= transfer
+    values |= {name: value for name, value in transfer.items() if not name.startswith("col_fall")}
     values |= {f"release_{port}": fitted["estimate"][f"release_{port}_uv"] * 1e-6 for port in "ab"}
     values["lorentz_count"] = fitted["rms"].size
     for index, (rms, tau) in enumerate(zip(fitted["rms"], fitted["tau"])):

@@ -440,9 +440,9 @@ Ilightb pdb 0 PULSE(0 {{{charge_b:g} * qfs / 1u}} 0.1u 10n 10n 1u 1)
     if record:
         analysis = f"""set wr_vecnames
 set wr_singlescale
-save v(outa) v(outb) v(xpixa.fd) v(xpixb.fd)
+save v(outa) v(outb) v(xpixa.fd) v(xpixb.fd) v(cola) v(colb)
 tran 1n {seconds(READ_STOP)} 0 2n
-wrdata {record} v(xpixa.fd) v(xpixb.fd)"""
+wrdata {record} v(xpixa.fd) v(xpixb.fd) v(cola) v(colb)"""
     else:
         analysis = f"tran 5n {seconds(READ_STOP)}"
     control = f"""
