@@ -8,7 +8,7 @@ CORNER ?= tt
 LOGIC_SOURCES := logic/ctrl_cosim.v logic/ctrl.sv
 COSIM := build/logic/ctrl_cosim.so
 
-.PHONY: all logic logic-bench test channel sim trim-range crossings knee flow signoff layout layout-png datasheet-curves clean
+.PHONY: all logic logic-bench test channel sim trim-range crossings crossings-comparator knee flow signoff layout layout-png datasheet-curves clean
 .PHONY: model-parameters model-codes model-spectrum model-ripple noise-check
 
 all: logic
@@ -72,6 +72,11 @@ trim-range: logic layout
 crossings: logic layout
 	signoff sim signoff/crossings/crossings.toml linearity settling noise stability channel \
 		--corner slow,ff_hot_low_supply,ss_cold_rc_low,ff_hot_rc_high --samples 0 -j 2
+
+# Run the drawn comparator's offset bench, 20 samples, at the same crossings
+crossings-comparator: layout
+	signoff sim signoff/crossings/comparator.toml comparator --corner ff_hot_low_supply,ss_cold_rc_low,ff_hot_rc_high \
+		--samples 20 -j 2
 
 # Sweep both ports past the knee at the three corners, for the datasheet
 knee: logic layout

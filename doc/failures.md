@@ -241,6 +241,25 @@ taken at mid clock, as every other sample is.
 parameters and compared strings wrongly in a case statement, so every name read as unknown and the
 check failed on a good file. The names sit in a plain string array and an if chain.
 
+**The model ran ahead of the transistors three time constants after TX falls.** The early
+sample of the model bench compares the share of the full-scale difference that the model and
+a transistor read have reached about three amplifier time constants after TX falls (240 ns at
+tt and fast). In the first whole run (`.ci/run` on commit d6e3eab) it left model_agreement at
+1.79% at fast against the 1% limit (0.45% at tt). At fast the transistor output was still
+410 mV short of its final level as TX fell and 70 mV short at 240 ns, the model only 44 mV.
+FD drops back by the transfer gate's kick as TX falls, and the column can follow only as fast
+as its 8 uA load discharges it against the CDS input, about 1.9 V/us, which the core's column
+step from a source never shows. The model now limits the column's fall to the rate measured in
+the half-scale transfer reads (fd_fall_a, fd_fall_b), which brought fast to 1.06%, tt to 0.22%
+and slow to 0.62% (`signoff sim signoff/yarix.toml model --corner fast`, and tt and slow). What
+is left at fast is the FD tail. Fitted from the dark and half-scale reads it decays with 123 ns,
+while a full-scale read at fast decays with 131 ns and starts 6% higher, so the model is still
+0.3 to 0.4% of full scale ahead at 240 ns. A time constant that follows the charge moved, taken
+from the same two reads, gives 124 ns at full scale and cannot close the gap, and fitting the
+tail at full scale would make the full-scale comparison check itself. model_agreement at fast
+is pending with this figure.
+
+
 ## Noise check
 
 **The first seeded transient read 5.4 mV rms against a 249 uV estimate.** The current source that
