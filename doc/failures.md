@@ -256,8 +256,10 @@ is left at fast is the FD tail. Fitted from the dark and half-scale reads it dec
 while a full-scale read at fast decays with 131 ns and starts 6% higher, so the model is still
 0.3 to 0.4% of full scale ahead at 240 ns. A time constant that follows the charge moved, taken
 from the same two reads, gives 124 ns at full scale and cannot close the gap, and fitting the
-tail at full scale would make the full-scale comparison check itself. model_agreement at fast
-is pending with this figure.
+tail at full scale would make the full-scale comparison check itself. A third run took the kick,
+tail and column fall from a three-quarter-scale read instead of the half-scale one: the column
+then fell at 2.48 V/us and the tail decayed with 122 ns, and fast rose to 1.29%, so the
+half-scale fit was kept. model_agreement at fast is pending at 1.06%.
 
 
 ## Noise check
