@@ -43,48 +43,78 @@ code 0 or 63.
 
 ## Results
 
-Every figure below is from `.ci/run` on commit 72d1c1b, in a fresh clone, which ended SIGNOFF
-PASS for both sign-off configurations. The CDS core is drawn and extracted in every bench that
-holds it. The other blocks are schematic netlists with junction areas and estimated wire loads,
-which is why the sign-off labels these rows "on the schematic". The stability bench runs
-ota_fc and cds_net as schematics, with the extracted wiring of the summing node and the output
-as loads, because its probe must sit between the two cells.
+Every figure below is from `.ci/run` on commit 3c9d59a, in a fresh clone with an empty HOME,
+which ended SIGNOFF PASS for signoff/comparator.toml and signoff/core.toml and SIGNOFF OPEN for
+signoff/yarix.toml, whose one unmet row is model_agreement at fast (below and in
+signoff/pending). The CDS core and the comparator are drawn and extracted in every bench that
+holds them. The other blocks are schematic netlists with junction areas and estimated wire
+loads, which is why the sign-off labels the channel's rows "on the schematic". The stability
+bench runs ota_fc and cds_net as schematics, with the extracted wiring of the summing node and
+the output as loads, because its probe must sit between the two cells.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | linear_range, FD swing covered (V) | at least 0.8 | 0.882 | 0.851 | 0.910 | extracted core, linearity |
-| inl, worse port (% FS) | at most 2 | 0.059 | 0.084 | 0.035 | extracted core, linearity |
-| read_noise, differential at FD (uV rms) | at most 700 (450 stretch) | 294 | 261 | 339 | extracted core, noise (.noise estimate) |
-| settling to 0.1%, slower port (us) | at most 2 | 1.07 | 1.02 | 1.17 | extracted core, settling |
-| core_settling, core alone (us) | at most 2 | 0.68 | 0.74 | 0.65 | extracted core, core (signoff/core.toml) |
+| inl, worse port (% FS) | at most 2 | 0.059 | 0.084 | 0.036 | extracted core, linearity |
+| read_noise, differential at FD (uV rms) | at most 700 (450 stretch) | 296 | 259 | 348 | extracted core, noise (.noise estimate) |
+| settling to 0.1%, slower port (us) | at most 2 | 1.08 | 1.02 | 1.18 | extracted core, settling |
+| core_settling, core alone (us) | at most 2 | 0.69 | 0.75 | 0.65 | extracted core, core (signoff/core.toml) |
+| comparator_offset, worst of 20 samples (mV) | at most 7.5 | 4.02 | 3.86 | 5.07 | extracted comparator, comparator (signoff/comparator.toml) |
 | stability, phase margin (deg) | at least 60 | 86.2 | 88.4 | 85.0 | schematic OTA and network with extracted wiring, stability |
-| trim_mismatch, worst of 5 mismatch samples (%) | at most 0.5 | 0.061 | 0.080 | 0.081 | extracted core, channel |
-| read_typical and read_corners, track_err_pct (% FS) | at most 3 | 0.86 | 1.02 | 0.70 | extracted core, channel |
-| power of the pair (uW) | at most 400 | 236 | | | extracted core, channel |
-| dynamic_range (dB) | at least 60 | 68.9 | 69.9 | 67.6 | model, model |
-| model_agreement, full-scale difference (%) | at most 1 | 0.035 | 0.034 | 0.045 | model against extracted core, model |
-| ripple_rejection at 1 kHz (dB) | at least 60 (stretch) | 112.4 | 111.9 | 115.6 | model, model |
-| logic_bench failures of 20 cases, reset unknown outputs | 0, at least 8 cases, 0 | 0, 20, 0 | | | RTL in Icarus around the model, logic |
-| flow_routed violations, slack slow and fast (ns) | 0, at least 0 | 0 | 0.162 | 0.282 | stock OpenROAD flow on sky130hd, flow |
+| trim_mismatch, worst of 5 mismatch samples (%) | at most 0.5 | 0.037 | 0.041 | 0.031 | extracted core and comparator, channel |
+| read_typical and read_corners, track_err_pct (% FS) | at most 3 | 0.83 | 0.99 | 0.69 | extracted core and comparator, channel |
+| power of the pair (uW) | at most 400 | 236 | | | extracted core and comparator, channel |
+| dynamic_range (dB) | at least 60 | 68.9 | 70.0 | 67.4 | model, model |
+| model_agreement, worst of four comparisons (%) | at most 1 | 0.55 | 0.62 | 1.06, unmet | model against extracted core and comparator, model |
+| ripple_rejection at 1 kHz (dB) | at least 60 (stretch) | 104.0 | 105.4 | 102.2 | model, model |
+| logic_bench failures of 29 cases, reset unknown bits | 0, at least 8 cases, 0 | 0, 29, 0 | | | RTL in Icarus around the model, logic |
+| flow_routed violations, slack slow and fast (ns) | 0, at least 0 | 0 | 0.150 | 0.274 | stock OpenROAD flow on sky130hd, flow |
+
+Every one of the 18 channel runs (three nominal and 15 mismatch samples) ends within 0.042% of a
+match after trim, from as much as 0.113% before. Three samples start closer to a match than
+half a step and end up to 0.031% from it on the other side.
+
+model_agreement is the worst of four comparisons of the model with transistor reads: the
+full-scale difference at codes 0 and 63 and at the search's code and half step, and the share of
+it reached 240 ns (about three time constants) after TX falls. The full-scale comparisons agree
+within 0.51% at every corner. At fast the early sample leaves 1.06%, because the FD tail that
+the model takes from dark and half-scale reads decays faster than a full-scale read's. Three
+attempts are recorded in doc/failures.md, and the row stays in signoff/pending with that
+figure. A trim step ten times too large gives 25% and a settling time constant three times too
+long 15 to 16% at every corner, so both slips fail the comparison.
+
+While RST is low FD floats, and VPIXEL reaches each port only through the source follower,
+mostly over its gate-drain overlap onto FD, with a transfer of about 0.24. The trim matches the
+ports on a step taken with RST high, so it cannot correct a difference between the two ports'
+hold transfers. ripple_rejection is printed at the worst difference over six fixed-seed runs of
+the kit's mismatch models (0.17% at fast), and the model bench also prints it at three sigma of
+those runs (98.3 dB at fast) and at a stated 1% difference (87.3 dB at fast). The kit's mismatch
+varies the devices' thresholds and not their overlap capacitances, so you should take the
+figure at 1% as the design value until the overlap's matching is known.
 
 The datasheet, doc/datasheet.md, gives the pins, operating conditions and timing, the model's
 parameters at each corner, the logic bench's cases, the crossings, the curves (output against
 FD past the knee, INL, settling, the noise spectrum with its Lorentzian fit, a trim search and
-the ripple transfer) and the known limits.
+the ripple transfer) and the known limits. doc/noise_estimate.md explains the read noise
+estimate and its transient check.
 
-The drawn core measures 280.0 um x 213.9 um (59,891 um2, cds_core.area_um2), and its
-extracted wiring adds 4,464 fF (cds_core.wiring_fF, capacitance only). It passes DRC in the
-kit's KLayout deck and Magic's full rules and matches its schematic in LVS.
+| drawn block | size | area (um2) | extracted wiring (fF) | configuration |
+|---|---|---|---|---|
+| cds_core, both CDS amplifiers and their array | 285.0 um x 217.1 um | 61,872 | 4,788 | signoff/core.toml |
+| cmp_sa, StrongARM comparator at the 40 um slice pitch | 40.0 um x 41.9 um | 1,676 | 107 | signoff/comparator.toml |
 
-Four planted faults are caught in that run: a column-load cascode gate tied to the column line
-(linear_range), a Cf unit of port A drawn onto port B's summing node (LVS of the core), the
-swapped register's decision left uninverted (logic_bench), and a 4-unit feedback array drawn
-and netlisted together (model_agreement, because the port clips near full scale while the
-model takes its gain from a quarter-scale block run).
+Each passes DRC in the kit's KLayout deck and Magic's full rules and matches its schematic in
+LVS. The wiring is capacitance only. The column load and the level shifter are not drawn yet,
+and their locked rows are pending.
 
-That run of `.ci/run` took 736 s on 8 cores. The longest channel run in it took about 230 s
-against the channel bench's 25-minute time-out. A model bench run took about 30 s a corner and
-the flow about 90 s.
+Four planted faults are in the configurations: a column-load cascode gate tied to the column
+line (linear_range, caught), a Cf unit of port A drawn onto port B's summing node (LVS of the
+core, caught), the swapped register's decision left uninverted (logic_bench, caught), and a
+4-unit feedback array drawn and netlisted together (model_agreement). The last is pending,
+because its row already misses at fast without it.
+
+That run of `.ci/run` took 900 s on 8 cores. The channel configuration took 11 minutes of it, a
+model bench run about 80 s a corner and the logic bench, with its own block runs, about 60 s.
 
 ## Running it
 
@@ -103,17 +133,20 @@ and pass the measurement tests with
 
     python3 -m pip install scipy pytest matplotlib && make test
 
-`make layout` draws the core into build/layout/cds_core.gds, and every bench that holds
-cds_core simulates its extracted netlist. `make sim BENCH=linearity CORNER=slow` runs any one
-bench at one corner, and `make signoff` runs the whole sign-off of both configurations,
-signoff/yarix.toml for the channel and signoff/core.toml for the drawn core, as CI does in
-`.ci/run`.
+`make layout` draws the core and the comparator into build/layout/cds_core.gds and
+build/layout/cmp_sa.gds, and every bench that holds either simulates its extracted netlist.
+`make sim BENCH=linearity CORNER=slow` runs any one bench at one corner, and `make signoff` runs
+the whole sign-off of the three configurations, signoff/yarix.toml for the channel,
+signoff/core.toml for the drawn core and signoff/comparator.toml for the drawn comparator, as
+CI does in `.ci/run`.
 
 Longer runs stay outside CI, and their results are in the datasheet and in
 doc/design_review.rst. `make trim-range` runs the whole channel at tt three times with a port
 gain difference made in the testbench (about +2%, -2% and +6%), `make crossings` runs every
-bench once at the crossings of process, supply, temperature and passives, and `make knee`
-sweeps both ports past the knee at the three corners. Their configurations sit in signoff/trim/,
+bench once at the crossings of process, supply, temperature and passives, `make
+crossings-comparator` runs the comparator's 20 samples at the same crossings, and `make knee`
+sweeps both ports past the knee at the three corners. `make noise-check` runs the seeded
+transient check of the read noise estimate at one corner. Their configurations sit in signoff/trim/,
 signoff/crossings/ and signoff/datasheet/, where `.ci/run` does not look. `make model-codes`,
 `make model-spectrum` and `make model-ripple` run the model over all 64 codes, over 32768 reads
 and over ripple from 100 Hz to 100 kHz, with the parameters that `make model-parameters` writes
@@ -127,7 +160,7 @@ draws the datasheet's curves from a sign-off run's records.
 |---|---|
 | cells/ | one subcircuit a block, and channel.spice, the whole IP |
 | benches/ | ngspice decks, one a bench, the bench-only photodiode model, and the logic bench and reset test |
-| layout/ | the Magic script that draws the core, with its array and OTA |
+| layout/ | the Magic scripts that draw the core, with its array and OTA, and the comparator |
 | logic/ | the controller and its d_cosim wrapper |
 | model/ | the real-number model of the channel, its testbench and its typical parameters |
 | flow/ | the controller's OpenROAD flow settings, constraints and script |
