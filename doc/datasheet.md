@@ -126,31 +126,51 @@ code that is loaded gives the bank's full reach without cancelling the offset.
 ## Performance
 
 The figures in the table below and in the model and logic tables come from `.ci/run` on
-commit 72d1c1b in a fresh clone, which
-ended SIGNOFF PASS for both configurations (signoff/yarix.toml and signoff/core.toml). The
-source column says what was simulated. "Extracted core" means the drawn CDS core's extracted
-netlist with the other blocks as schematics, which the sign-off labels "on the schematic"
-because those blocks have no layout.
+commit 3c9d59a in a fresh clone, which ended SIGNOFF PASS for signoff/comparator.toml and
+signoff/core.toml and SIGNOFF OPEN for signoff/yarix.toml, with model_agreement at fast as its
+one unmet row. The source column says what was simulated. "Extracted" means the drawn core's
+and comparator's extracted netlists with the other blocks as schematics, which the sign-off
+labels "on the schematic" because those blocks have no layout.
 
 | row | limit | tt | slow | fast | source and bench |
 |---|---|---|---|---|---|
 | linear_range, FD swing covered (V) | at least 0.8 | 0.882 | 0.851 | 0.910 | extracted core, linearity |
-| inl, worse port (% FS) | at most 2 | 0.059 | 0.084 | 0.035 | extracted core, linearity |
-| read_noise, differential at FD (uV rms) | at most 700 | 294 | 261 | 339 | extracted core, noise (estimate from .noise) |
-| read_noise_stretch (uV rms) | at most 450 (stretch) | 294 | 261 | 339 | as read_noise |
-| settling to 0.1%, slower port (us) | at most 2 | 1.07 | 1.02 | 1.17 | extracted core, settling |
-| core_settling, core alone (us) | at most 2 | 0.68 | 0.74 | 0.65 | extracted core, core (signoff/core.toml) |
+| inl, worse port (% FS) | at most 2 | 0.059 | 0.084 | 0.036 | extracted core, linearity |
+| read_noise, differential at FD (uV rms) | at most 700 | 296 | 259 | 348 | extracted core, noise (estimate from .noise, doc/noise_estimate.md) |
+| read_noise_stretch (uV rms) | at most 450 (stretch) | 296 | 259 | 348 | as read_noise |
+| settling to 0.1%, slower port (us) | at most 2 | 1.08 | 1.02 | 1.18 | extracted core, settling |
+| core_settling, core alone (us) | at most 2 | 0.69 | 0.75 | 0.65 | extracted core, core (signoff/core.toml) |
+| comparator_offset, worst of 20 samples (mV) | at most 7.5 | 4.02 | 3.86 | 5.07 | extracted comparator, comparator (signoff/comparator.toml) |
 | stability, phase margin (deg) | at least 60 | 86.2 | 88.4 | 85.0 | schematic OTA and network with the extracted wiring as loads, stability |
-| trim_mismatch, worst of 5 mismatch samples (%) | at most 0.5 | 0.061 | 0.080 | 0.081 | extracted core, whole channel with the controller, channel |
-| read_typical, read_corners, track_err_pct (% FS) | at most 3 | 0.86 | 1.02 | 0.70 | extracted core, channel |
-| power of the pair (uW) | at most 400 at tt | 236 | | | extracted core, channel |
-| dynamic_range (dB) | at least 60 | 68.9 | 69.9 | 67.6 | model, from the model bench's block runs at each corner |
-| model_agreement, full-scale difference (%) | at most 1 | 0.035 | 0.034 | 0.045 | model against a transistor read on the extracted core, model |
-| ripple_rejection at 1 kHz (dB) | at least 60 (stretch) | 112.4 | 111.9 | 115.6 | model, model |
-| logic_bench failures, cases | 0, at least 8 | 0 of 20 | | | RTL in Icarus around the model at tt parameters, logic |
-| logic_reset, unknown output bits | 0 | 0 | | | RTL in Icarus, logic |
+| trim_mismatch, worst of 5 mismatch samples (%) | at most 0.5 | 0.037 | 0.041 | 0.031 | extracted core and comparator, whole channel with the controller, channel |
+| read_typical, read_corners, track_err_pct (% FS) | at most 3 | 0.83 | 0.99 | 0.69 | extracted core and comparator, channel |
+| power of the pair (uW) | at most 400 at tt | 236 | | | extracted core and comparator, channel |
+| dynamic_range (dB) | at least 60 | 68.9 | 70.0 | 67.4 | model, from the model bench's block runs at each corner |
+| model_agreement, worst of four comparisons (%) | at most 1 | 0.55 | 0.62 | 1.06, unmet | model against transistor reads on the extracted core and comparator, model |
+| ripple_rejection at 1 kHz (dB) | at least 60 (stretch) | 104.0 | 105.4 | 102.2 | model at the worst measured hold difference, model |
+| logic_bench failures, cases | 0, at least 8 | 0 of 29 | | | RTL in Icarus around the model at its own tt block runs, logic |
+| logic_reset, unknown output and state bits | 0 | 0 | | | RTL in Icarus, logic |
 | flow_routed, violations | 0 | 0 | | | stock OpenROAD flow on sky130hd, flow |
-| flow_slack_slow, flow_slack_fast (ns) | at least 0 | | 0.162 | 0.282 | OpenSTA on the routed controller, one corner's Liberty at a time, 5% derate, flow |
+| flow_slack_slow, flow_slack_fast (ns) | at least 0 | | 0.150 | 0.274 | OpenSTA on the routed controller, one corner's Liberty at a time, 5% derate, flow |
+
+The channel bench's 18 runs (three nominal, and five fixed-seed mismatch samples at each corner)
+all end within 0.042% of a match, with the mismatch before and after trim printed with its sign
+(mismatch_before_signed_pct, mismatch_after_signed_pct).
+
+| run | before (%) | after (%) | code and half step | run | before (%) | after (%) | code and half step |
+|---|---|---|---|---|---|---|---|
+| tt | -0.0001 | -0.0001 | 32 | slow sample 3 | +0.041 | +0.041 | 32 |
+| tt sample 1 | -0.017 | -0.017 | 32 | slow sample 4 | -0.039 | +0.009 | 32 and half |
+| tt sample 2 | +0.112 | +0.018 | 31 | slow sample 5 | +0.020 | -0.025 | 31 and half |
+| tt sample 3 | +0.046 | +0.0003 | 31 and half | fast | -0.0001 | -0.0001 | 32 |
+| tt sample 4 | -0.037 | -0.037 | 32 | fast sample 1 | -0.019 | -0.019 | 32 |
+| tt sample 5 | +0.019 | -0.028 | 31 and half | fast sample 2 | +0.112 | +0.018 | 31 |
+| slow | -0.0001 | -0.0001 | 32 | fast sample 3 | +0.046 | -0.0004 | 31 and half |
+| slow sample 1 | -0.015 | -0.015 | 32 | fast sample 4 | -0.036 | +0.009 | 32 and half |
+| slow sample 2 | +0.113 | +0.019 | 31 | fast sample 5 | +0.017 | -0.031 | 31 and half |
+
+A run that starts within half a step of a code stays at that code or moves by the half step,
+so it can end a little further from the match than it started, as the samples 5 do.
 
 The worst slack at both corners is a hold (removal) figure. The setup slack at the 20 ns
 period is 13.06 ns at the slow Liberty and 15.01 ns at the fast one.
@@ -158,30 +178,41 @@ period is 13.06 ns at the slow Liberty and 15.01 ns at the fast one.
 ### Model parameters
 
 The model bench (`model`) simulates the pixel with its column load, the extracted core at
-codes 0, 32 and 63, a full-scale column step, .noise of the pair in hold, VPIXEL's transfer and
-the comparator's input network at each corner, and writes these parameters for the model. The
-two ports come out alike, so one column is given where they agree.
+codes 0, 32 and 63 and at code 32 with port A's half step, a full-scale column step, a dark and
+a half-scale read for the transfer's excess and the column's fall, .noise of the pair in hold,
+VPIXEL's transfer with RST high and in hold, and the comparator's input network at each corner,
+and writes these parameters for the model. The two ports come out alike, so one column is given
+where they agree. The figures are from the CI run above.
 
 | parameter | tt | slow | fast |
 |---|---|---|---|
-| FD-to-output gain at code 32 | 1.7396 | 1.7359 | 1.7390 |
-| trim step (% a code) | 0.0874 | 0.0880 | 0.0865 |
-| FD capacitance, chord at full scale (fF) | 7.96 | 8.25 | 7.72 |
-| settling time constant (ns) | 79.4 | 83.0 | 77.5 |
-| slew rate (V/us) | 6.35 | 5.54 | 7.18 |
-| autozero release noise at FD (uV rms) | 124 | 111 | 143 |
-| VPIXEL transfer to FD, RST high | 1.006 | 1.012 | 1.002 |
-| VPIXEL transfer to FD, RST low in hold | 0.239 | 0.223 | 0.256 |
-| comparator coupling | 0.911 | 0.921 | 0.899 |
-| comparator noise (uV rms) | 407 | 374 | 438 |
+| FD-to-output gain at code 32 | 1.7439 | 1.7412 | 1.7424 |
+| trim step (% a code) | 0.0866 | 0.0873 | 0.0858 |
+| half step (% of gain) | 0.0522 | 0.0491 | 0.0525 |
+| FD capacitance, chord at half scale (fF) | 7.70 | 7.94 | 7.50 |
+| bow of FD over its swing (1/V) | -0.036 | -0.043 | -0.030 |
+| settling time constant (ns) | 80.4 | 83.9 | 78.6 |
+| slew rate (V/us) | 6.28 | 5.49 | 7.09 |
+| column fall after TX, FD-referred (V/us) | 2.04 | 2.22 | 1.96 |
+| FD tail after TX in a dark read (mV), and its time constant (ns) | 34.8, 111 | 25.7, 100 | 45.7, 123 |
+| autozero release noise at FD (uV rms) | 127 | 108 | 153 |
+| VPIXEL transfer to FD, RST high | 1.004 | 1.010 | 1.001 |
+| VPIXEL transfer to FD, RST low in hold | 0.238 | 0.222 | 0.256 |
+| comparator coupling | 0.893 | 0.906 | 0.879 |
+| comparator noise (uV rms) | 388 | 355 | 418 |
 | Lorentzians in the noise fit | 6 | 6 | 5 |
-| worst fit error, 10 Hz to 100 MHz (dB) | 0.73 | 0.91 | 0.78 |
-| read noise at FD, model over 1024 reads (uV rms) | 286 | 256 | 334 |
-| read noise at FD, .noise estimate of the same circuit (uV rms) | 292 | 260 | 337 |
-| full-scale difference, model and transistors (mV) | 1398.7, 1398.2 | 1345.6, 1345.2 | 1441.9, 1441.2 |
+| worst fit error, 10 Hz to 100 MHz (dB) | 0.73 | 0.94 | 0.80 |
+| read noise at FD, model over 1024 reads (uV rms) | 288 | 254 | 343 |
+| read noise at FD, .noise estimate of the same circuit (uV rms) | 295 | 257 | 346 |
+| full-scale difference at the search's code, model and transistors (mV) | 1406.6, 1400.3 | 1354.6, 1347.7 | 1448.4, 1442.3 |
+| full-scale difference at codes 0 and 63, transistors (mV) | 1359.4, 1438.5 | 1308.6, 1385.4 | 1402.0, 1482.7 |
+| difference 240 ns (250 ns at slow) after TX falls, model and transistors (mV) | 1363.3, 1360.2 | 1322.7, 1324.3 | 1393.7, 1372.6 |
+| hold transfer difference between the ports, worst of six mismatch runs (%) | 0.158 | 0.153 | 0.170 |
 
 The model's read noise is each read's signal sample against its own autozero level, so the
-release noise is in it, as it is in the read_noise row.
+release noise is in it, as it is in the read_noise row. The early difference is compared as the
+share of the full-scale difference reached by then, which at fast is 96.2% in the model and
+95.2% in the transistors.
 
 ### Logic bench
 
@@ -260,19 +291,22 @@ The model bench and the flow were not run at the crossings.
 
 `make trim-range` runs the whole channel at tt with a port difference made in the testbench, a
 resistor from one column line to a source at that line's reset level (doc/design_review.rst).
+The runs are on the extracted core with the half step and the comparator's schematic, before
+the comparator was drawn. The +6% case was run after the half step was held off at code 0.
 
-| case | mismatch before trim | mismatch after trim | code | CLIP |
+| case | mismatch before trim | mismatch after trim | code and half step | CLIP |
 |---|---|---|---|---|
-| port A about 2% larger | 2.04% | 0.007% | 9 | 0 |
-| port A about 2% smaller | 2.00% | 0.047% | 55 | 0 |
-| port A about 6% larger, beyond the span | 6.47% | 3.51% | 0 | 1 |
+| port A about 2% larger | +2.04% | -0.024% | 8 and half | 0 |
+| port A about 2% smaller | -2.00% | -0.017% | 55 and half | 0 |
+| port A about 6% larger, beyond the span | +6.47% | +3.53% | 0 | 1 |
 
 ### Long model records
 
 These run outside CI on the model with the parameters in model/parameters_tt.txt, which
-`make model-parameters` wrote from the tt block runs. `make model-codes` and `make
-model-spectrum` were run on commit b1771c4 and `make model-ripple` on commit e6cb2fc, with the
-same parameters as the CI run above.
+`make model-parameters` writes from the tt block runs. `make model-codes` and `make
+model-spectrum` were run on commit b1771c4 and `make model-ripple` on commit e6cb2fc, on the
+first release's model and parameters. They have not been run again since the model gained the
+half step, the FD bow, the transfer's excess and the column's fall.
 
 | target | result at tt |
 |---|---|
@@ -335,20 +369,23 @@ stands in for it.
 
 ![Drawn core and comparator, at one scale](drawn_layout.png)
 
-The core (layout/cds_core.tcl) measures 280.0 um x 213.9 um (59,891 um2). Its capacitor array
+The core (layout/cds_core.tcl) measures 285.0 um x 217.1 um (61,872 um2). Its capacitor array
 is a 12 x 20 table of the kit's cap_mim_m3_1 units, 5 um x 5 um: 178 units of the two
-amplifiers and a ring of 62 dummies. Every capacitor of two or more units is point-symmetric
-about the array's centre, and the ports interleave half-row by half-row. The summing nodes run
-on metal4 between vss shields, so no bank, bridge or column line reaches them. The extracted
-wiring adds 4,464 fF (capacitance only). The core passes DRC in the kit's KLayout deck and
-Magic's full rules and matches its schematic in LVS.
+amplifiers, the two half-step units (5 um x 2.65 um) mirrored about the centre line, and a ring
+of 60 dummies. Every capacitor of two or more units is point-symmetric about the array's
+centre, and the ports interleave half-row by half-row. The summing nodes run on metal4 between
+vss shields, so no bank, bridge or column line reaches them. The extracted wiring adds 4,788 fF
+(capacitance only). The core passes DRC in the kit's KLayout deck and Magic's full rules and
+matches its schematic in LVS (CI run above).
 
 The comparator (layout/cmp_sa.tcl) measures 40.0 um x 41.9 um (1,676 um2) at the slice pitch.
 Its input pair is a common-centroid quad of 4 um x 4 um halves between four dummies, and the
 latch, the precharge devices and the two output inverters mirror about the centre line. The
 vss, vdda and vddl rails run the full width on metal1, so copies abut left to right, and inp,
 inn and clk enter on metal3 at the bottom edge while cmp leaves at the top. The comparator has
-its own sign-off (signoff/comparator.toml), which runs the offset bench on the extracted cell.
+its own sign-off (signoff/comparator.toml), which runs the offset bench on the extracted cell,
+and the channel and model benches simulate it extracted too. Its extracted wiring adds 107 fF.
+The offsets below are from the CI run above.
 
 | Corner | Worst offset | rms over 20 samples | Signed range |
 |---|---|---|---|
@@ -358,33 +395,41 @@ its own sign-off (signoff/comparator.toml), which runs the offset bench on the e
 
 ## Known limits
 
-- Only the CDS core and the comparator are drawn. The pixels, column loads, bias, VPIXEL
-  select, comparator input and level shifters are schematic netlists with junction areas and
-  estimated wire loads, and the channel benches still take the comparator's schematic.
+- The CDS core and the comparator are drawn. The pixels, column loads, bias, VPIXEL select,
+  comparator input and level shifters are schematic netlists with junction areas and estimated
+  wire loads.
+- model_agreement misses at fast by 0.06 points (1.06% against 1%), in the early sample 240 ns
+  after TX falls. The model's FD tail, fitted from a dark and a half-scale read, decays faster
+  than a full-scale read's, and a time constant three times too long would read 15%. The
+  full-scale comparisons agree within 0.51% at every corner. The row is pending
+  (signoff/pending, doc/failures.md).
 - ngspice has no periodic noise analysis, and its devices are silent in a transient. The read
-  noise is an estimate from .noise of the pair in hold with the CDS transfer applied, plus the
-  sampled autozero release. The reset transistors, the autozero switches and any device whose
-  kit model gives a negative or undefined density are left out, and the noise bench names
-  each one in its log.
-- The search spans 31 codes less the comparator's effective offset on either side. A large
-  comparator offset narrows it (about 0.35% either way at 15 mV), and a mismatch beyond it
-  raises CLIP. With identical ports the search ends one code below the match, which leaves up
-  to 0.09%.
+  noise is an estimate from .noise, combined by the path each source takes between the
+  autozero release and the signal sample (doc/noise_estimate.md). A seeded transient check at
+  tt agrees with it within 5% in total, but splits it differently between the autozero switch
+  and the OTA.
+- A noise-free search leaves the loaded code within the larger of the half step and the step
+  less the half step of the match, about 0.048% on the transistors. A comparator offset narrows
+  the search's span, 31 codes less the effective offset on either side (about 0.35% either way
+  at 15 mV), and a mismatch beyond it raises CLIP.
+- The model takes its trim and half steps from the core's column step, which gives a half step
+  of 0.052% at tt. The channel's own calibration cycles show about 0.048%, so the model's worst
+  trim residue (0.051% in the logic bench's typical case) is larger than the transistors'.
 - The drawn comparator's offset is 1.75 mV to 2.10 mV rms over 20 fixed-seed samples at the
   three corners, against a target of 2.5 mV, so the margin is thin.
-- The model's two ports take the same block runs, which have no mismatch. Its ripple figure
-  therefore carries only the gain difference left after trim. VPIXEL reaches each port in hold
-  with a transfer of about 0.24 at FD, so a 1% difference of that transfer between the ports
-  would bring the rejection at 1 kHz to about 88 dB.
+- The kit's mismatch varies the devices' thresholds and not their overlap capacitances, so the
+  ripple figure at the measured hold difference is optimistic. At a 1% difference the model
+  gives about 87 dB at 1 kHz.
 - The model has no output limit and holds only inside the linear range above.
 - The model's comparator noise (about 0.4 mV rms) is the CRST release kT/C of both inputs plus
   a first-order estimate of the input pair's thermal noise over its integration time. The
   latch's regeneration noise and the pair's 1/f noise are left out.
-- Over 32768 dark reads (`make model-spectrum`) the model's read noise agrees with the fitted
-  Lorentzians within 0.7 dB above 1 kHz and falls 1.2 dB low between about 100 and 800 Hz.
-  The dip follows Icarus's $dist_normal sequence, which the model uses for its draws.
-- The transfer gate's feedthrough moves FD by about 31 mV in a dark read. It is alike in both
-  ports and cancels in the difference, and the model leaves it out.
+- Over 32768 dark reads of the first release's model (`make model-spectrum`) the read noise
+  agreed with the fitted Lorentzians within 0.7 dB above 1 kHz and fell 1.2 dB low between
+  about 100 and 800 Hz. The dip follows Icarus's $dist_normal sequence, which the model uses
+  for its draws.
+- The long model records and the crossings of the channel's benches were made on the first
+  release's core and model and have not been run again.
 - The controller changes SWAP and TRIMA on the clock edge at which AZ and CRST rise.
 - The flow times each corner on its one nominal parasitic extraction. The worst hold figure
   is the removal check of rst_n at the slow corner, with an input delay of at least 0.5 ns
