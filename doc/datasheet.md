@@ -287,6 +287,16 @@ the slow corner itself. The channel runs are nominal, without mismatch samples.
 
 The model bench and the flow were not run at the crossings.
 
+The drawn comparator's offset bench ran once, outside CI, with its 20 fixed-seed samples at the
+same three crossings on the extracted cell (`make crossings-comparator`,
+signoff/crossings/comparator.toml). Every sample meets the 7.5 mV limit.
+
+| crossing | worst offset (mV) | sigma over 20 samples (mV) |
+|---|---|---|
+| ff, 3.0 V, 85 C | 4.84 | 2.03 |
+| ss, 3.0 V, -20 C, passives low | 3.67 | 1.74 |
+| ff, 3.6 V, 85 C, passives high | 5.39 | 2.12 |
+
 ### Trim over the bank
 
 `make trim-range` runs the whole channel at tt with a port difference made in the testbench, a
