@@ -338,9 +338,14 @@ the bench.
        bridge (cds_net's XChalf, W 5 um, L 2.65 um, with its own level shifter
        and the pin trimah), which is off during the search and when both
        registers end at 0. Port B's half step is tied off.
-     - Channel bench in CI (mismatch_after_signed_pct, trim_code, trim_half).
-       ``signoff sim signoff/yarix.toml channel --corner tt --samples 0``:
-       code 31 with the half step, -0.047% from -0.0001%. ``make trim-range``:
+     - Channel bench in CI (mismatch_after_signed_pct, trim_code, trim_half):
+       in ``.ci/run`` on commit 3c9d59a all 18 runs end within 0.042% of a
+       match (0.113% at most before), against 0.094% in the first release.
+       Three samples that start within half a step end up to 0.031% from the
+       match on its other side. Before the comparator was drawn, the nominal
+       run at tt ended at code 31 with the half step, -0.047% from -0.0001%
+       (``signoff sim signoff/yarix.toml channel --corner tt --samples 0``).
+       ``make trim-range``:
        +2.04% to -0.024% (code 8 and the half step), -2.00% to -0.017%
        (code 55 and the half step), and +6.47% beyond the span to 3.53% at
        code 0 with the half step off and CLIP high. The logic bench's five
@@ -390,9 +395,10 @@ the bench.
      - The comparator's offset figure named no run.
      - The drawn comparator has its own configuration, signoff/comparator.toml,
        with an offset search at the calibration common mode.
-     - ``signoff run signoff/comparator.toml``: worst of 20 samples 4.02 mV at
-       tt, 3.86 mV at slow and 5.07 mV at fast, 1.86, 1.75 and 2.10 mV rms,
-       against 7.5 mV.
+     - ``signoff run signoff/comparator.toml`` in ``.ci/run``: worst of 20
+       samples 4.02 mV at tt, 3.86 mV at slow and 5.07 mV at fast, 1.86, 1.75
+       and 2.10 mV rms, against 7.5 mV. At the crossings (``make
+       crossings-comparator``) the worst sample is 5.39 mV.
    * - D5
      - model_agreement compared the full-scale difference at the search's code
        alone, with the FD capacitance taken from the same pixel run, so a trim
@@ -406,8 +412,11 @@ the bench.
        four comparisons.
      - Model bench in CI (fs_error_code0_pct, fs_error_search_pct,
        fs_error_code63_pct, fs_error_early_pct). Each run also repeats the
-       comparison with the two slips: at tt (``make model-parameters``) they
-       give 25.3% and 9.5% against the 1% limit, and the clean model 0.55%.
+       comparison with the two slips, which give 25.0 to 25.4% and 14.6 to
+       16.3% at the three corners. The clean model gives 0.55% at tt and 0.62%
+       at slow, and 1.06% at fast from the early sample, which is unmet and
+       pending after three recorded attempts (doc/failures.md). The full-scale
+       comparisons agree within 0.51% at every corner.
    * - D7
      - The model's ripple rejection carried no port difference in the VPIXEL
        hold transfer, which the trim cannot correct.
@@ -415,9 +424,11 @@ the bench.
        fixed-seed mismatch samples and runs the model at the worst measured
        difference, at three sigma of the six, and at a stated 1%.
      - Model bench in CI: ripple_rej_db (worst measured difference),
-       ripple_rej_3sigma_db and ripple_rej_stated_db. At tt the difference is
-       0.16% at worst (0.09% sigma), which gives 104.0 dB, 99.6 dB at three
-       sigma and 88.0 dB at 1%.
+       ripple_rej_3sigma_db and ripple_rej_stated_db. The difference is 0.15 to
+       0.17% at worst over the six samples (0.08 to 0.09% sigma), which gives
+       102.2 to 105.4 dB, 98.3 to 100.3 dB at three sigma and 87.3 to 88.5 dB
+       at 1%. The kit's mismatch leaves the overlap capacitances alone, so the
+       README names the 1% figure as the design value.
    * - D9
      - The model ran on a parameter file without its Lorentzian, trim-step
        and hold-transfer lines.
@@ -433,9 +444,12 @@ the bench.
        it, measured on the extracted core, and the OTA is counted once, as its
        hold-phase value at the sample against its autozero-phase value at the
        release (doc/noise_estimate.md).
-     - Noise bench in CI at every corner, which prints every term. The seeded
-       transient check of the sampled terms runs outside CI with ``make
-       noise-check``.
+     - Noise bench in CI at every corner, which prints every term: 296, 259
+       and 348 uV at tt, slow and fast, against 294, 261 and 339 uV before.
+       The seeded transient check (``make noise-check``, tt, three seeds of 70
+       reads) agrees with the estimate of the two sampled terms within 5% in
+       total, 260.5 uV against 249.3 uV, but puts 30% less on the switch and
+       32% more on the OTA, which is not resolved (doc/noise_estimate.md).
    * - D10
      - Layout of the first core: adjacent bus lines, AABB mirrors without
        dummies, 7.4% MIM density and a routing script.
