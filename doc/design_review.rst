@@ -151,62 +151,58 @@ You run all three cases with ``make trim-range``, which calls::
 
     signoff sim signoff/trim/trim.toml trim_range --corner a_plus_2,a_minus_2,a_plus_6 --samples 0 -j 2
 
-These runs are at tt with the controller acting and the core extracted. The
-figures come from the channel bench's post script. mismatch_before_pct is
-measured at mid code, so it is the difference that the testbench made.
+These runs are at tt with the controller acting, the core extracted and the comparator
+as its schematic, made with the half step in the bank (the +6% case after the half step was
+held off at code 0). The figures come from the channel bench's post script.
+mismatch_before_pct is measured at mid code, so it is the difference that the testbench made.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 20 18 18 12 10
+   :widths: 14 20 18 18 18 10
 
    * - Run
      - Resistor
-     - mismatch_before_pct
-     - mismatch_after_pct
-     - trim_code
+     - mismatch_before_signed_pct
+     - mismatch_after_signed_pct
+     - trim_code, trim_half
      - clip
    * - a_plus_2
      - 620 kOhm on colb
-     - 2.04 (A larger)
-     - 0.007
-     - 9
+     - +2.04
+     - -0.024
+     - 8, 1
      - 0
    * - a_minus_2
      - 620 kOhm on cola
-     - 2.00 (A smaller)
-     - 0.047
-     - 55
+     - -2.00
+     - -0.017
+     - 55, 1
      - 0
    * - a_plus_6
      - 200 kOhm on colb
-     - 6.47 (A larger)
-     - 3.51
-     - 0
+     - +6.47
+     - +3.53
+     - 0, 0
      - 1
 
-Inside the span the search leaves at most 0.05%, against the specification's
-0.5%. Beyond the span both registers end at code 0, the bank gives its full
-reach, and CLIP is asserted. The extracted bank step is about 0.087% a code,
-below the schematic's 0.094%, because the bridge node carries about 400 fF of
-wiring and shields. The same cases on the schematic core ended at codes 10 and
-54 with 0.05% and 0.01% left. Note that track_err_pct in these runs (2.2% to
-8.3%) carries the resistor's own nonlinearity over the read swing, so it is not
-a figure of the channel.
+Inside the span the search now leaves under 0.025%, against the specification's 0.5%. Beyond
+the span both registers end at code 0, the bank gives its full reach, and CLIP is asserted.
+The first release's runs left 0.007% and 0.047% inside the span and 3.51% beyond it. Note that
+track_err_pct in these runs carries the resistor's own nonlinearity over the read swing, so it
+is not a figure of the channel.
 
-On the first drawn core the same runs left 0.13% at +2%, and port B's step,
-at its fixed code 32, moved by up to 0.17% with port A's code. Port A's bridge
-and bit lines reached both summing nodes through up to 3.2 fF of wiring, so
-the bank was not monotonic at its major transition (doc/failures.md). The
-summing nodes are now shielded, and port B moves by under 0.01% for any code
-of port A.
+On the first drawn core the same runs left 0.13% at +2%, and port B's step, at its fixed code
+32, moved by up to 0.17% with port A's code. Port A's bridge and bit lines reached both
+summing nodes through up to 3.2 fF of wiring, so the bank was not monotonic at its major
+transition (doc/failures.md). The summing nodes are shielded, and port B moves by under 0.01%
+for any code of port A.
 
-With identical ports the search ends at code 31 at every corner and leaves
-about 0.09%. This is the bank's quantization, not a fault of the search. The
-ports match at about code 31.99, the comparator's offset is near zero in a
-nominal run, and both registers then end at 31, the last code at which port A
-is still the smaller. The rounded mean can only place the match inside that
-one-code bracket, so up to one code (0.087%) is left. The trim budget carries
-this as its quantization and rounding lines (0.1% together).
+With identical ports the match lies at about code 31.99 on the extracted core, so both
+registers end at 31 when the comparator's offset is near zero. The first release loaded 31
+and left 0.094%. The controller now loads 31 and the half step, and the carry from code 31 to
+32 is the largest step of the bank (0.095% on the extracted core against a mean of 0.087%),
+so the half step is sized to half of it (doc/failures.md). With the drawn comparator's own
+small offset the nominal runs in CI end at code 32 and leave under 0.0001%.
 
 Crossings of the specification's ranges
 ---------------------------------------
