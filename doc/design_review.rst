@@ -248,7 +248,11 @@ You run them with ``make crossings``, which calls::
 The core is extracted in every bench but stability, which runs ota_fc and
 cds_net as schematics with the extracted wiring as loads. The channel runs are
 nominal, without mismatch samples, and the search ends at code 31 with CLIP low
-at every crossing. The figures are from the shielded core. Every figure meets its row. The same runs made earlier on
+at every crossing. The figures are from the shielded core of the first release, before the
+half step and the drawn comparator, and these benches were not run again at the crossings.
+The drawn comparator's offset bench ran at the same three crossings with its 20 samples
+(``make crossings-comparator``): its worst sample is 4.84 mV, 3.67 mV and 5.39 mV, in the
+order of the corners above, against 7.5 mV. Every figure meets its row. The same runs made earlier on
 the schematic core, before it was drawn, also met every row.
 
 .. list-table::
