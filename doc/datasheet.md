@@ -343,8 +343,8 @@ charge and reports the end of its sweep.
 | slow | 1.14 | 0.34 |
 | fast | 1.45 | 0.65 |
 
-The sweep was run with `make knee` on commit 78ab196, whose cells, layout and decks are those
-of the CI run above.
+The sweep was run with `make knee` on commit 7a52c66, with the half step and the drawn
+comparator, and gave the figures of the first release's sweep to within 1 mV.
 
 ![INL](curve_inl.png)
 
@@ -364,16 +364,20 @@ autozero release of each port.
 
 ![Trim search](curve_trim.png)
 
-The start-up search in the whole channel at tt, from the channel bench's nominal run. Port A's
-trial code alternates between the straight and the swapped register. With identical ports and
-a comparator offset near zero, both registers take the same path and end at code 31.
+The start-up search in the whole channel at tt, from the channel bench's nominal run in the
+CI run above, on the extracted core and comparator. Port A's trial code alternates between the
+straight and the swapped register. With identical ports the match lies at about code 32, the
+drawn comparator's small offset sends the straight register to 32 and the swapped one to 31,
+and the controller loads code 32 with the half step off.
 
 ![Ripple](curve_ripple.png)
 
 Rejection of VPIXEL ripple (10 mV peak) at the difference after trim and CDS, and at port A
 alone, referred to FD, from the model with port A's gain 1% high before trim (`make
-model-ripple`). At 100 kHz the reads sample the ripple at half their own rate, so 99 kHz
-stands in for it.
+model-ripple` on commit 7a52c66, with model/parameters_tt.txt). Both ports take the same hold
+transfer in this sweep, so the difference shows only the gain left after trim. With the hold
+transfers 1% apart the model bench gives about 88 dB at 1 kHz. At 100 kHz the reads sample the
+ripple at half their own rate, so 99 kHz stands in for it.
 
 ## Drawn blocks
 
