@@ -314,15 +314,15 @@ the comparator was drawn. The +6% case was run after the half step was held off 
 
 These run outside CI on the model with the parameters in model/parameters_tt.txt, which
 `make model-parameters` writes from the tt block runs. `make model-codes` and `make
-model-spectrum` were run on commit b1771c4 and `make model-ripple` on commit e6cb2fc, on the
-first release's model and parameters. They have not been run again since the model gained the
-half step, the FD bow, the transfer's excess and the column's fall.
+model-spectrum` were run on commit b1771c4, on the first release's model and parameters, and
+have not been run again since the model gained the half step, the FD bow, the transfer's
+excess and the column's fall. `make model-ripple` was run again on commit 7a52c66.
 
 | target | result at tt |
 |---|---|
 | `make model-codes` | for each of the 64 match codes the search ran with noise on. 36 ended exactly on the match, 26 one code off and 3 two codes off, and the worst mismatch left was 0.18%. CLIP rose for the matches at codes 1 and 63. For the match at code 0 the search ended at code 2, so neither register ended at the bank's end and CLIP stayed low. |
 | `make model-spectrum` | 32768 dark reads gave 292.4 uV rms against 293.9 uV from the fitted Lorentzians. Every band above 1 kHz agrees within 0.7 dB, and the band from about 100 to 800 Hz is 1.2 dB low. |
-| `make model-ripple` | rejection after trim from 132.4 dB at 100 Hz to 73.5 dB at 99 kHz, falling about 6 dB an octave (the ripple curve below) |
+| `make model-ripple` | with equal hold transfers, rejection after trim from 166.7 dB at 100 Hz and 146.8 dB at 1 kHz to 74.9 dB at 99 kHz, falling about 6 dB an octave (the ripple curve below) |
 
 ## Curves
 
