@@ -8,7 +8,4 @@ XMcas col vbnc mid vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=4 as=4 pd=17 ps=1
 * four times the 2 um bias diode, 8 uA
 XMsink mid vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 
-* Wire load estimate
-* short strap between sink and cascode
-Cwire_mid mid vss 5f
 .ends
