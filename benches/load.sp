@@ -21,9 +21,9 @@ let reference = sink[0]
 let change = 100 * abs(sink - reference) / reference
 let i_change_pct = vecmax(change)
 let i_sink_ua = 1e6 * reference
-let low = 1e6 * sink[length(sink) - 1]
+let i_low_ua = 1e6 * sink[length(sink) - 1]
 echo "i_sink_ua = $&i_sink_ua"
-echo "i_low_ua = $&low"
+echo "i_low_ua = $&i_low_ua"
 echo "i_change_pct = $&i_change_pct"
 .endc
 .end
