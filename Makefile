@@ -23,12 +23,13 @@ $(COSIM): $(LOGIC_SOURCES)
 		ngspice vlnggen $(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	@test -f $@ || (cat build/logic/vlnggen.log; echo "vlnggen wrote no $@"; exit 1)
 
-# Draw the CDS core and the comparator in Magic
+# Draw the CDS core, the comparator and the level shifter in Magic
 LAYOUT_SOURCES := layout/cds_core.tcl layout/cds_array.tcl layout/ota_fc.tcl
 CORE_GDS := build/layout/cds_core.gds
 CMP_GDS := build/layout/cmp_sa.gds
+SHIFTER_GDS := build/layout/ls_up.gds
 
-layout: $(CORE_GDS) $(CMP_GDS)
+layout: $(CORE_GDS) $(CMP_GDS) $(SHIFTER_GDS)
 
 $(CORE_GDS): $(LAYOUT_SOURCES)
 	@mkdir -p build/layout
@@ -42,6 +43,13 @@ $(CMP_GDS): layout/cmp_sa.tcl
 	CMP_SA_GDS=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		layout/cmp_sa.tcl > build/layout/cmp_sa.log 2>&1 || (cat build/layout/cmp_sa.log; exit 1)
 	@grep "^cmp_sa:" build/layout/cmp_sa.log
+	@test -f $@ || (echo "magic wrote no $@"; exit 1)
+
+$(SHIFTER_GDS): layout/ls_up.tcl
+	@mkdir -p build/layout
+	LS_UP_GDS=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/ls_up.tcl > build/layout/ls_up.log 2>&1 || (cat build/layout/ls_up.log; exit 1)
+	@grep "^ls_up:" build/layout/ls_up.log
 	@test -f $@ || (echo "magic wrote no $@"; exit 1)
 
 # Draw the core and the comparator at one scale for the documents, with the Python that has klayout
@@ -120,11 +128,12 @@ datasheet-curves:
 	$(PYTHON) doc/plot_datasheet.py --spec $(SPEC) --knee build/signoff/datasheet.sim.knee/spec \
 		--ripple build/model/ripple/ripple.txt --out doc
 
-# Run the whole sign-off, the channel and then the drawn core and comparator
+# Run the whole sign-off, the channel and then the drawn core, comparator and level shifter
 signoff: logic layout
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 	signoff run signoff/comparator.toml
+	signoff run signoff/shifter.toml
 
 clean:
 	rm -rf build
