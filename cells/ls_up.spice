@@ -27,8 +27,4 @@ XMoutn out latchb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.
 XMoutbp outb latch vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7
 * drives about 150 fF in a few ns
 XMoutbn outb latch vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
-
-* Wire load estimate on each output
-Cwire_out out vss 20f
-Cwire_outb outb vss 20f
 .ends
