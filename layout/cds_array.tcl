@@ -1,36 +1,86 @@
 # CDS capacitor array and switches
 
 # Unit placement, top row first
-# Each code is a capacitor letter and the port of its top plate; a second
-# port letter sets the port of the bottom plate where it differs (Fba would
-# be a Cf unit of port A on the summing node of port B).
-# Every group of two or more units is point-symmetric about the centre, so
-# its centroid is the centre. Port A takes the left half of the first row
-# inside the ring, the right half of the next and so on, and the right half
-# mirrors the left with the ports swapped, so a linear gradient in either
-# direction moves both gains alike. The single units (Cb, bit 0, the half
-# step and the bank dummy) sit at the centre, mirrored between the ports.
-# The ring is dummy units with both plates on vss, which LVS drops.
+# Each code is a capacitor letter and its port. Every row holds one port, so
+# its three top plates share one track. Port rows run A B B A down the strip
+# and each port's rows mirror about the centre, with the reversed row at the
+# mirror position, so every group of each port has its centroid at the
+# centre and both ports fill the three columns alike. The single units (the
+# bridge, bit 0, the half step and the bank dummy) sit in the four centre
+# rows, mirrored between the ports. The ring is dummy units with both plates
+# on vss, which LVS drops.
 set placement {
-    D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D
-    D  5a 4a 5a 4a 5a 5a Sa Fa Sa Sb Fb Sb 5b 5b 4b 5b 4b 5b D
-    D  5b 4b 5b 4b 5b 5b Sb Fb Sb Sa Fa Sa 5a 5a 4a 5a 4a 5a D
-    D  4a 5a 3a 5a 2a 3a Sa Fa Sa Sb Fb Sb 3b 2b 5b 3b 5b 4b D
-    D  4b 5b 3b 5b 2b 3b Sb Fb Sb Sa Fa Sa 3a 2a 5a 3a 5a 4a D
-    D  5a 4a 5a 4a 5a 5a 1a Ma Ca Cb Mb 1b 5b 5b 4b 5b 4b 5b D
-    D  5b 4b 5b 4b 5b 5b 1b Hb 0b 0a Ha 1a 5a 5a 4a 5a 4a 5a D
-    D  4a 5a 3a 5a 2a 3a Sa Fa Sa Sb Fb Sb 3b 2b 5b 3b 5b 4b D
-    D  4b 5b 3b 5b 2b 3b Sb Fb Sb Sa Fa Sa 3a 2a 5a 3a 5a 4a D
-    D  5a 4a 5a 4a 5a 5a Sa Fa Sa Sb Fb Sb 5b 5b 4b 5b 4b 5b D
-    D  5b 4b 5b 4b 5b 5b Sb Fb Sb Sa Fa Sa 5a 5a 4a 5a 4a 5a D
-    D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D  D
+    D   D   D   D   D
+    D   5a  4a  5a  D
+    D   5b  4b  5b  D
+    D   Sb  Fb  Sb  D
+    D   Sa  Fa  Sa  D
+    D   5a  4a  5a  D
+    D   5b  4b  5b  D
+    D   Sb  Fb  Sb  D
+    D   Sa  Fa  Sa  D
+    D   5a  4a  5a  D
+    D   5b  4b  5b  D
+    D   3b  2b  3b  D
+    D   3a  2a  3a  D
+    D   5a  4a  5a  D
+    D   5b  4b  5b  D
+    D   Sb  Fb  Sb  D
+    D   Sa  Fa  Sa  D
+    D   5a  4a  5a  D
+    D   5b  4b  5b  D
+    D   3b  2b  3b  D
+    D   3a  2a  3a  D
+    D   5a  4a  5a  D
+    D   5b  4b  5b  D
+    D   Sb  Fb  Sb  D
+    D   Sa  Fa  Sa  D
+    D   5a  4a  5a  D
+    D   5b  4b  5b  D
+    D   5b  4b  5b  D
+    D   5a  4a  5a  D
+    D   1a  0a  Ha  D
+    D   Hb  0b  1b  D
+    D   1b  Mb  Cb  D
+    D   Ca  Ma  1a  D
+    D   5a  4a  5a  D
+    D   5b  4b  5b  D
+    D   5b  4b  5b  D
+    D   5a  4a  5a  D
+    D   Sa  Fa  Sa  D
+    D   Sb  Fb  Sb  D
+    D   5b  4b  5b  D
+    D   5a  4a  5a  D
+    D   3a  2a  3a  D
+    D   3b  2b  3b  D
+    D   5b  4b  5b  D
+    D   5a  4a  5a  D
+    D   Sa  Fa  Sa  D
+    D   Sb  Fb  Sb  D
+    D   5b  4b  5b  D
+    D   5a  4a  5a  D
+    D   3a  2a  3a  D
+    D   3b  2b  3b  D
+    D   5b  4b  5b  D
+    D   5a  4a  5a  D
+    D   Sa  Fa  Sa  D
+    D   Sb  Fb  Sb  D
+    D   5b  4b  5b  D
+    D   5a  4a  5a  D
+    D   Sa  Fa  Sa  D
+    D   Sb  Fb  Sb  D
+    D   5b  4b  5b  D
+    D   5a  4a  5a  D
+    D   D   D   D   D
 }
 
 # Plate nets of each capacitor letter, top plate first
+# The bridge capacitor turns its top plate to the bridge, so that every top
+# plate of a row is on one net.
 set plates {
     S {sum% col%}
     F {sum% out%}
-    C {sum% bridge%}
+    C {bridge% sum%}
     5 {bridge% bit5%}
     4 {bridge% bit4%}
     3 {bridge% bit3%}
@@ -41,62 +91,63 @@ set plates {
     M {bridge% vref}
     D {vss vss}
 }
-
-# Switches of one port, from the centre outwards: width, the two switched
-# nets, and the gates of the NMOS and the PMOS
-set switches {
-    4 sum%   out%   az   azb
-    1 vref   bridge% az  azb
-    2 col%   bit5%  t%5  t%5b
-    2 vref   bit5%  t%5b t%5
-    2 col%   bit4%  t%4  t%4b
-    2 vref   bit4%  t%4b t%4
-    1 col%   bit3%  t%3  t%3b
-    1 vref   bit3%  t%3b t%3
-    1 col%   bit2%  t%2  t%2b
-    1 vref   bit2%  t%2b t%2
-    1 col%   bit1%  t%1  t%1b
-    1 vref   bit1%  t%1b t%1
-    1 col%   bit0%  t%0  t%0b
-    1 vref   bit0%  t%0b t%0
-    1 col%   bith%  t%h  t%hb
-    1 vref   bith%  t%hb t%h
-}
-
-# Bus lines below the array, top first; a pair is split at the centre line
-# Each bridge line runs between two shield lines on vss, so both bridges
-# see the same neighbours and neither sees a column line.
-set buses {
-    vss vref shield bridgea shield bridgeb shield cola colb outa outb
-    bit5a bit5b bit4a bit4b bit3a bit3b bit2a bit2b bit1a bit1b bit0a bit0b bitha bithb
-    vdda az azb
-    {ta5 tb5} {ta5b tb5b} {ta4 tb4} {ta4b tb4b} {ta3 tb3} {ta3b tb3b}
-    {ta2 tb2} {ta2b tb2b} {ta1 tb1} {ta1b tb1b} {ta0 tb0} {ta0b tb0b} {tah tbh} {tahb tbhb}
-}
-
-# Unit cell of the kit's generator, relative to its centre
-set unit_half {3.43 2.70}
-
-# Plate length of each letter that is not a whole unit
 set unit_length {H 2.65}
-set top_centre -0.73
 
-# Pitches and channels
-# Bottom-plate tracks are metal3 islands joined to the plates through
-# metal2, so the kit's 1.34 um spacing from metal3 to a MiM cap and its
-# 0.4 um spacing to wide metal3 apply to them. Each column channel is
-# sized for the widest column.
-set row_pitch 8.4
-set track_pitch 0.8
-set track_width 0.4
-set track_gap_plate 3.95
-set track_gap_capm 4.7
-set track_gap_sum 7.2
-set centre_gap 9.4
-set spine_x 1.5
+# Columns: centre, and whether the unit is flipped
+# The active columns sit 1.34 um (the kit's MiM cap to metal3 spacing) plus
+# their plate margins apart. Each dummy column turns its contact side to the
+# strip's edge, so abutted strips keep that spacing too.
+set columns {-16.42 1 -8.1 0 0.0 0 8.1 0 16.42 0}
+set row_pitch 6.9
+
+# Top-plate spines on metal5 over the dummy columns: sum outside, bridge inside
+set spines {suma -18.0 bridgea -14.6 sumb 18.0 bridgeb 14.6}
+
+# Bottom-plate tracks on metal2 under each column: column, first x, step, nets
+# A vss track runs between the column lines, the output lines and the bit
+# lines of the two ports.
+set tracks {
+    1 -6.3  -0.6 {vss bit5a bit3a bit1a vss cola vss colb vss bit5b bit3b bit1b bithb vss}
+    1 -17.4 -0.6 {vss suma vss}
+    2 2.1   -0.6 {vss outa vss outb vss bit4a bit2a bit0a vss bit4b bit2b bit0b}
+    2 3.4   0.6  {vref}
+    3 9.9   -0.6 {vss bit5a bit3a bit1a bitha vss bit5b bit3b bit1b vss}
+    3 11.4  0.6  {vss colb vss cola vss}
+    3 17.4  0.6  {vss sumb vss}
+}
+
+# Tracks that leave the array at its top, for the amplifiers and the inputs
+set upward {1,cola 3,colb 2,outa 2,outb 2,vref}
+
+# Bus lines on metal3 below the array, top first
+set buses {
+    vss outa vss outb vss cola vss colb vss
+    bit5a bit4a bit3a bit2a bit1a bit0a bitha vss
+    bit5b bit4b bit3b bit2b bit1b bit0b bithb vss vref
+}
 set bus_pitch 0.8
-set device_pitch 5.4
-set switch_inner 9.0
+
+# Switch slots, left to right, and their rows, top first
+# Each slot holds one bit's four switches, one a row, at one x: the bit line
+# drops through the slot over every drain, and the two gate lines rise from
+# the bottom. The end slot holds the autozero switch in the column rows and
+# the bridge reset in the reference rows.
+set slot_x {-17.5 -12.5 -7.5 -2.5 2.5 7.5 12.5 17.5}
+set slots {
+    a {end 5 4 3 2 1 0 h}
+    b {h 0 1 2 3 4 5 end}
+}
+set switch_rows {
+    coln nfet col  t
+    colp pfet col  tb
+    refn nfet vref tb
+    refp pfet vref t
+}
+set switch_width {5 2 4 2 end 4}
+set row_gap 1.6
+set gate_offset {t -0.9 tb -1.5}
+set gate_pass {t 1.6 tb 2.2}
+set bit_pass 2.4
 
 proc um {value} {
     return [expr {round($value * 200)}]
@@ -119,21 +170,27 @@ proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-# Draw a via with 0.1 um of metal around it
+# Draw a via with metal around it
+# Metal5 is at least 1.6 um wide, so the via4 pad takes that width.
 proc via {kind x y} {
-    array set layers {v1 {metal1 metal2 0.26} v2 {metal2 metal3 0.28} v3 {metal3 metal4 0.32}}
-    lassign $layers($kind) lower upper size
+    array set layers {
+        v1 {metal1 metal2 0.26 0.1 0.1}
+        v2 {metal2 metal3 0.28 0.1 0.1}
+        v3 {metal3 metal4 0.32 0.1 0.1}
+        v4 {metal4 metal5 1.18 0.1 0.21}
+    }
+    lassign $layers($kind) lower upper size lower_pad upper_pad
     set half [expr {$size / 2.0}]
-    set pad [expr {$half + 0.1}]
-    rect $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    rect $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    foreach layer [list $lower $upper] pad [list $lower_pad $upper_pad] {
+        set reach [expr {$half + $pad}]
+        rect $layer [expr {$x - $reach}] [expr {$y - $reach}] [expr {$x + $reach}] [expr {$y + $reach}]
+    }
     rect [string map {v via} $kind] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Stack vias from one metal up to another
 proc via_stack {x y from to} {
-    set kinds {v1 v2 v3}
-    foreach kind [lrange $kinds [expr {$from - 1}] [expr {$to - 2}]] {
+    foreach kind [lrange {v1 v2 v3 v4} [expr {$from - 1}] [expr {$to - 2}]] {
         via $kind $x $y
     }
 }
@@ -147,127 +204,45 @@ proc label_port {net layer x y} {
 # Nets of a unit code as {top bottom}
 proc unit_nets {code} {
     global plates
-    set letter [string index $code 0]
-    set top_port [string index $code 1]
-    set bottom_port [string index $code 2]
-    if {$bottom_port eq ""} {set bottom_port $top_port}
-    lassign [dict get $plates $letter] top bottom
-    return [list [string map [list % $top_port] $top] [string map [list % $bottom_port] $bottom]]
+    lassign [dict get $plates [string index $code 0]] top bottom
+    set port [string index $code 1]
+    return [list [string map [list % $port] $top] [string map [list % $port] $bottom]]
 }
 
-# Whether a summing top plate meets a foreign net in the unit beside it
-proc exposed {nets others} {
-    if {![regexp {^sum([ab])$} [lindex $nets 0] -> port]} {return 0}
-    foreach net $others {
-        if {$net ni [list vss sum$port col$port out$port]} {return 1}
-    }
-    return 0
-}
-
-# Same net in the other port
-proc mirrored {net} {
-    if {[regexp {^(sum|col|out|bridge|bit[0-5h])([ab])$} $net -> stem port]} {
-        return $stem[string map {a b b a} $port]
-    }
-    if {[regexp {^t([ab])(.*)$} $net -> port rest]} {
-        return t[string map {a b b a} $port]$rest
-    }
-    return $net
-}
-
-# Place one unit capacitor with its centre at x y
-# Units right of the centre line are flipped, so the array mirrors. A
-# shorter plate keeps the unit's width and contacts, centred on the row.
-proc place_unit {name x y flip length} {
-    global unit_half
-    lassign $unit_half hx hy
-    set hy [expr {$hy - (5.0 - $length) / 2.0}]
-    box values [um [expr {$x - $hx}]] [um [expr {$y - $hy}]] [um [expr {$x - $hx}]] [um [expr {$y - $hy}]]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 5 l $length nx 1 ny 1
-    if {$flip < 0} {
-        select cell $name
-        sideways
-    }
+# Bounding box of the paint of one layer inside a search box
+proc paint_box {layer x1 y1 x2 y2} {
     select clear
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    select area $layer
+    set found [select bbox]
+    select clear
+    return [lmap value $found {expr {$value / 200.0}}]
 }
 
-# Place one switch transistor with its origin at x y
-proc place_device {name type width x y} {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${type}_g5v0d10v5 $name w $width l 0.5 nf 1 \
-        guard 1 topc 1 botc 0 full_metal 1 viagb 100
-    set fixed [cellname list property [instance list celldef $name] FIXED_BBOX]
-    set dx [expr {[um $x] + [lindex $fixed 0]}]
-    set dy [expr {[um $y] + [lindex $fixed 1]}]
+# Take a slot line from its bus line past the rest of the bus on metal4
+proc drop {x from to} {
+    via v3 $x $from
+    vwire metal4 $x $from $to 0.3
+    via_stack $x $to 2 4
+}
+
+# Place a generated cell with its centre at x y
+proc place_centre {name x y flip} {
     select cell $name
+    if {$flip} {sideways}
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {[um $x] - ($x1 + $x2) / 2}]
+    set dy [expr {[um $y] - ($y1 + $y2) / 2}]
     if {$dx >= 0} {move e ${dx}i} else {move w [expr {-$dx}]i}
     if {$dy >= 0} {move n ${dy}i} else {move s [expr {-$dy}]i}
     select clear
 }
 
-# Centre of a row track slot in the channel above a row
-# The outer slots keep 0.4 um from the metal4 contact strips of the units.
-proc slot_y {top_y slot} {
-    global row_pitch
-    set upper [expr {$top_y + $row_pitch - 3.29}]
-    set lower [expr {$top_y + 3.41}]
-    switch $slot {
-        upper {return $upper}
-        lower {return $lower}
-        middle {return [expr {($upper + $lower) / 2.0}]}
-    }
-}
-
-# Whether a row track reaches over a column
-proc covers {kind columns column side} {
-    if {[llength $columns] == 0} {return 0}
-    set low [tcl::mathfunc::min {*}$columns]
-    set high [tcl::mathfunc::max {*}$columns]
-    if {($kind eq "sum") == ($side eq "left")} {
-        return [expr {$column >= $low}]
-    }
-    return [expr {$column <= $high}]
-}
-
-# Route one switch transistor to the bus lines above it
-# The lanes run on metal1 so they can pass under the metal3 column tracks
-# that land on the same bus lines from above.
-proc route_device {name type width x side nets line_y y_base} {
-    lassign $nets source drain gate
-    set y [expr {$y_base + $width / 2.0 + ($type eq "nfet" ? 0.925 : 0.95)}]
-    place_device $name $type $width $x $y
-    set y_sd [expr {$y - $width / 2.0 + 0.12}]
-    set y_gate [expr {$y + $width / 2.0 + ($type eq "nfet" ? 0.12 : 0.14)}]
-    set ends [list]
-    foreach {net strip lane} [list $source [expr {-$side * 0.395}] [expr {-$side * 0.9}] \
-                                   $drain [expr {$side * 0.395}] [expr {$side * 0.9}]] {
-        set strip_x [expr {$x + $strip}]
-        set lane_x [expr {$x + $lane}]
-        rect metal1 [expr {$strip_x - 0.23}] [expr {$y_sd - 0.23}] [expr {$strip_x + 0.23}] [expr {$y_sd + 0.23}]
-        hwire metal1 $y_sd $strip_x $lane_x 0.46
-        lappend ends $net $lane_x $y_sd
-    }
-    lappend ends $gate $x $y_gate
-    foreach {net lane_x from_y} $ends {
-        if {[dict exists $line_y $net]} {
-            set to_y [dict get $line_y $net]
-            vwire metal1 $lane_x $from_y $to_y 0.3
-            via v1 $lane_x $to_y
-        } else {
-            lappend ::loose_ends $net $lane_x $from_y
-        }
-    }
-
-    # Tie the guard ring to the rail below
-    via v1 $x [expr {$y_base + 0.115}]
-}
-
 proc cds_array_draw {} {
-    global placement switches buses unit_half unit_length top_centre
-    global row_pitch track_pitch track_width track_gap_plate track_gap_capm track_gap_sum centre_gap
-    global spine_x bus_pitch device_pitch switch_inner array_pins loose_ends
+    global placement plates unit_length columns row_pitch spines tracks upward buses bus_pitch
+    global slot_x slots switch_rows switch_width row_gap gate_offset gate_pass bit_pass
+    global array_pins array_top array_bottom spine_x
 
-    lassign $unit_half hx hy
     load cds_array -silent
     snap internal
     units internal
@@ -279,531 +254,430 @@ proc cds_array_draw {} {
         lappend rows [regexp -all -inline {\S+} $line]
     }
     set row_count [llength $rows]
-    set column_count [llength [lindex $rows 0]]
-    set half_columns [expr {$column_count / 2}]
-    foreach row $rows {
-        if {[llength $row] != $column_count} {error "placement rows differ in length"}
-    }
-    puts "cds_array: $row_count x $column_count units"
+    puts "cds_array: $row_count rows of [llength [lindex $rows 0]] units"
+    set column_count [expr {[llength $columns] / 2}]
 
-    # Collect the bottom nets of each column
-    # Right-half channels order their tracks as the mirror of the left.
-    for {set column 0} {$column < $column_count} {incr column} {
-        set nets [list]
-        foreach row $rows {
-            lappend nets [lindex [unit_nets [lindex $row $column]] 1]
-        }
-        if {$column < $half_columns} {
-            set column_nets($column) [lsort -unique $nets]
-        } else {
-            set mirror_nets [lsort -unique [lmap net $nets {mirrored $net}]]
-            set column_nets($column) [lmap net $mirror_nets {mirrored $net}]
-        }
-    }
-    set widest 0
-    for {set column 0} {$column < $column_count} {incr column} {
-        set widest [expr {max($widest, [llength $column_nets($column)])}]
-    }
-    set channel [expr {$widest * $track_pitch - ($track_pitch - $track_width)}]
+    # Read the unit from the generator
+    # The cell's box is the bottom plate. Its fixed box ends 0.2 um past the
+    # MiM cap on the contact side, where the bottom-plate margin begins.
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 probe w 5 l 5 nx 1 ny 1
+    set probe [instance list celldef probe]
+    select cell probe
+    delete
+    load $probe
+    select top cell
+    lassign [lmap value [box values] {expr {$value / 200.0}}] ux1 uy1 ux2 uy2
+    lassign [lmap value [cellname list property $probe FIXED_BBOX] {expr {$value / 200.0}}] fx1 - fx2 -
+    load cds_array
+    set half_x [expr {($ux2 - $ux1) / 2.0}]
+    set half_y [expr {($uy2 - $uy1) / 2.0}]
+    set top_x [expr {($fx1 + $fx2) / 2.0}]
+    set via_x [expr {($fx2 + $ux2) / 2.0}]
 
-    # Column centres and orientation
-    # Left-half units keep the generator's orientation, with the
-    # bottom-plate contact towards their channel; right-half units flip.
-    # The centre gap keeps every bank track 8 um, the extractor's side
-    # halo, from the summing spines. A channel that carries bit or bridge
-    # tracks keeps a wider gap to a column of summing units, because the
-    # bottom-plate jumpers that end in it couple into the summing plates
-    # next to them.
-    set inner_x [expr {-($centre_gap + $channel + $track_gap_plate)}]
-    set x $inner_x
-    for {set column [expr {$half_columns - 1}]} {$column >= 0} {incr column -1} {
-        if {$column < $half_columns - 1} {
-            set gap $track_gap_capm
-            set next [expr {$column + 1}]
-            set summing [lsearch -all -inline -regexp [lmap row $rows {lindex [unit_nets [lindex $row $next]] 0}] {^sum}]
-            set banked [lsearch -all -inline -regexp $column_nets($column) {^(bit|bridge)}]
-            if {[llength $summing] && [llength $banked]} {set gap $track_gap_sum}
-            set x [expr {$x - ($track_gap_plate + $channel + $gap)}]
-        }
-        set mirror [expr {$column_count - 1 - $column}]
-        set column_x($column) $x
-        set column_x($mirror) [expr {-$x}]
-        set column_flip($column) 1
-        set column_flip($mirror) -1
-    }
+    # Rows and the channel above each
+    # The top-plate track runs 0.3 um above the bottom-plate contacts of its
+    # own row, and a vss shield runs between it and the row above.
     for {set row 0} {$row < $row_count} {incr row} {
         set row_y($row) [expr {-$row * $row_pitch}]
     }
-    for {set column 0} {$column < $column_count} {incr column} {
-        set flip $column_flip($column)
-        set index 0
-        foreach net $column_nets($column) {
-            set track($column,$net) [expr {$column_x($column) + $flip * ($track_gap_plate + $track_width / 2.0 + $index * $track_pitch)}]
-            incr index
-        }
-    }
+    set track_dy [expr {$half_y + 0.44}]
+    set shield_dy [expr {$track_dy + 0.65}]
+    set pad_dy [expr {$half_y + 0.75}]
 
-    # Ports of each half-row
-    for {set row 1} {$row < $row_count - 1} {incr row} {
-        set left [expr {$row % 2 ? "a" : "b"}]
-        set right [expr {$row % 2 ? "b" : "a"}]
-        set sum_track($row,left) sum$left
-        set sum_track($row,right) sum$right
-        set bridge_track($row,left) bridge$left
-        set bridge_track($row,right) bridge$right
-    }
-
-    # Bus lines
-    set bus_top [expr {$row_y([expr {$row_count - 1}]) - $hy - 2.0}]
-    set line_y [dict create]
-    set shield_y [list]
-    set index 0
-    foreach pair $buses {
-        set y [expr {$bus_top - $index * $bus_pitch}]
-        if {$pair eq "shield"} {
-            lappend shield_y $y
-        } else {
-            foreach net $pair {dict set line_y $net $y}
-        }
-        incr index
-    }
-    set bus_bottom [expr {$bus_top - ($index - 1) * $bus_pitch}]
-    set edge_x [expr {$column_x(0) - 7.8}]
-
-    # Place the units and tie each bottom plate to its column track
+    # Place the units
+    set column_x [list]
+    foreach {x flip} $columns {lappend column_x $x}
     for {set row 0} {$row < $row_count} {incr row} {
         for {set column 0} {$column < $column_count} {incr column} {
             set code [lindex $rows $row $column]
-            set x $column_x($column)
+            set x [lindex $columns [expr {2 * $column}]]
+            set flip [lindex $columns [expr {2 * $column + 1}]]
             set y $row_y($row)
-            set flip $column_flip($column)
             set letter [string index $code 0]
             set length [expr {[dict exists $unit_length $letter] ? [dict get $unit_length $letter] : 5}]
-            place_unit C${row}_$column $x $y $flip $length
+            box values 0 0 0 0
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C${row}_$column w 5 l $length nx 1 ny 1
+            place_centre C${row}_$column $x $y $flip
+            set side [expr {$flip ? -1 : 1}]
             lassign [unit_nets $code] top bottom
-
-            lappend jumpers $column [expr {$x + $flip * 2.3}] $y $bottom
-            lappend track_taps($column,$bottom) $y
-
-            if {$top eq $bottom} {
+            if {$top eq "vss"} {
                 # Short the dummy's top plate to its bottom-plate contact
-                rect metal4 [expr {$x + $flip * 1.2}] [expr {$y - 0.5}] [expr {$x + $flip * 3.1}] [expr {$y + 0.5}]
-            } else {
-                set unit_top($row,$column) $top
+                rect metal4 [expr {$x + $side * 1.2}] [expr {$y - 0.5}] [expr {$x + $side * ($half_x - 0.3)}] [expr {$y + 0.5}]
+                continue
             }
+            set unit_top($row,$column) $top
+            lappend bottoms $column $x $y $bottom
         }
     }
     puts "cds_array: units placed"
 
-    # Sort the top plates onto the row tracks
-    # A unit reaches the sum track above its row or the bridge track below.
-    # It reaches the far track of either channel only where the near track
-    # does not pass over it.
-    set far [list]
-    foreach key [lsort -dictionary [array names unit_top]] {
-        lassign [split $key ,] row column
-        set top $unit_top($key)
-        set side [expr {$column < $half_columns ? "left" : "right"}]
-        if {$top eq $sum_track($row,$side)} {
-            lappend taps(sum,$row,$side) $column
-            lappend stubs $column $row [slot_y $row_y($row) lower] 0.25
-        } elseif {$top eq $bridge_track($row,$side)} {
-            lappend taps(bridge,$row,$side) $column
-            lappend stubs $column $row [slot_y $row_y([expr {$row + 1}]) upper] -0.25
-        } else {
-            lappend far $row $column $top $side
+    # Draw the top-plate tracks
+    # A row's units rise on metal4 into the channel above, and its track runs
+    # out to its port's side, where a via4 climbs to the spine.
+    set first_row 1
+    set last_row [expr {$row_count - 2}]
+    foreach {net x} $spines {set spine_x($net) $x}
+    for {set row $first_row} {$row <= $last_row} {incr row} {
+        set nets [lsort -unique [lmap key [array names unit_top $row,*] {set unit_top($key)}]]
+        if {[llength $nets] != 1} {error "cds_array: row $row has top nets $nets"}
+        set net [lindex $nets 0]
+        set y $row_y($row)
+        set track_y [expr {$y + $track_dy}]
+        set stubs [list]
+        foreach key [array names unit_top $row,*] {
+            set column [lindex [split $key ,] 1]
+            set stub_x [expr {[lindex $column_x $column] + $top_x}]
+            vwire metal4 $stub_x $y [expr {$track_y + 0.2}] 1.0
+            lappend stubs $stub_x
         }
-    }
-    foreach {row column top side} $far {
-        set below [expr {$row + 1}]
-        set above [expr {$row - 1}]
-        if {![info exists taps(bridge,$row,$side)]} {set taps(bridge,$row,$side) {}}
-        if {![info exists taps(sum,$row,$side)]} {set taps(sum,$row,$side) {}}
-        if {[info exists sum_track($below,$side)] && $top eq $sum_track($below,$side)
-                && ![covers bridge $taps(bridge,$row,$side) $column $side]} {
-            lappend taps(sum,$below,$side) $column
-            lappend stubs $column $row [slot_y $row_y($below) lower] -0.25
-        } elseif {[info exists bridge_track($above,$side)] && $top eq $bridge_track($above,$side)
-                && ![covers sum $taps(sum,$row,$side) $column $side]} {
-            lappend taps(bridge,$above,$side) $column
-            lappend stubs $column $row [slot_y $row_y($row) upper] 0.25
-        } else {
-            error "cds_array: no track for $top at row $row column $column"
-        }
+        set spine $spine_x($net)
+        set far [expr {$spine < 0 ? [tcl::mathfunc::max {*}$stubs] + 0.5 : [tcl::mathfunc::min {*}$stubs] - 0.5}]
+        hwire metal4 $track_y $far $spine 0.4
+        via v4 $spine [expr {$y + $pad_dy}]
+
+        # Shield the track from the row above, from the inner spine's pad to
+        # the far dummy column, where it ties to that row's dummy
+        set sign [expr {$spine < 0 ? 1 : -1}]
+        set inner [expr {abs($spine_x(bridgea))}]
+        set start [expr {-$sign * ($inner - 1.0)}]
+        set end [expr {$sign * [lindex $columns 8]}]
+        set shield_y [expr {$y + $shield_dy}]
+        hwire metal4 $shield_y $start [expr {$end - $sign * 0.8}] 0.3
+        vwire metal4 [expr {$end - $sign * 1.2}] [expr {$shield_y - 0.15}] [expr {$y + $row_pitch - $half_y + 1.0}] 0.8
     }
 
-    # Draw the top-plate stubs
-    foreach {column row track_y end} $stubs {
-        set stub_x [expr {$column_x($column) + $column_flip($column) * $top_centre}]
-        vwire metal4 $stub_x $row_y($row) [expr {$track_y + $end}] 0.8
+    # Tie the dummies together
+    # A vss line runs down each edge over the dummies' contacts, and a bar
+    # joins each dummy row.
+    set top_y [expr {$row_y(0) + $half_y}]
+    set bottom_y [expr {$row_y([expr {$row_count - 1}]) - $half_y}]
+    set edge [expr {[lindex $columns 8] + $half_x - 0.25}]
+    foreach sign {-1 1} {
+        vwire metal4 [expr {$sign * $edge}] $bottom_y $top_y 0.4
     }
+    foreach row [list 0 [expr {$row_count - 1}]] {
+        hwire metal4 $row_y($row) [expr {-$edge}] $edge 1.0
+    }
+    puts "cds_array: top plates routed"
 
-    # Draw the sum tracks into the spines at the centre
-    # The summing nodes stay on metal4 in the row channels, clear of the
-    # output and bit tracks, and the two halves mirror each other, so both
-    # ports see the same wiring. A track that must pass the other port's
-    # spine dips to metal3 under it. In rows where both halves cross, one
-    # of them steps up to the free upper slot first, and the step
-    # alternates between the ports from row to row.
-    set sum_top -1e9
-    foreach key [array names taps sum,*] {
-        lassign [split $key ,] kind row side
-        if {[llength $taps($key)] == 0} continue
-        set sign [expr {$side eq "left" ? -1 : 1}]
-        set y [slot_y $row_y($row) lower]
-        set outer [expr {$sign < 0 ? [tcl::mathfunc::min {*}$taps($key)] : [tcl::mathfunc::max {*}$taps($key)]}]
-        set outer_x [expr {$column_x($outer) + $column_flip($outer) * $top_centre + $sign * 0.4}]
-        set net $sum_track($row,$side)
-        set own [expr {($net eq "suma") == ($side eq "left")}]
-        set spine [expr {$net eq "suma" ? -$spine_x : $spine_x}]
-        set dip_out [expr {$sign * 3.04}]
-        set dip_in [expr {$sign * 0.46}]
-        set step_side [expr {($row / 2) % 2 ? "left" : "right"}]
-        if {$own} {
-            hwire metal4 $y $outer_x $spine 0.5
-        } elseif {$side ne $step_side} {
-            hwire metal4 $y $outer_x $dip_out 0.5
-            via v3 $dip_out $y
-            hwire metal3 $y $dip_out $dip_in 0.52
-            via v3 $dip_in $y
-            hwire metal4 $y $dip_in $spine 0.5
-        } else {
-            set step_x [expr {$sign * 3.29}]
-            set upper [slot_y $row_y($row) upper]
-            hwire metal4 $y $outer_x $step_x 0.5
-            vwire metal4 $step_x [expr {$y - 0.25}] [expr {$upper + 0.25}] 0.5
-            via v3 $dip_out $upper
-            hwire metal3 $upper $dip_out $dip_in 0.52
-            via v3 $dip_in $upper
-            hwire metal4 $upper $dip_in $spine 0.5
-            set y $upper
-        }
-        set sum_top [expr {max($sum_top, $y + 0.26)}]
-        lappend sum_spans $row [expr {min($outer_x, $spine)}] [expr {max($outer_x, $spine)}]
-    }
-
-    # Draw the bridge tracks out to the spines at the sides
-    # A vss line on metal3 runs between the two spines of each side, so the
-    # bridges of the two ports do not couple along them.
-    set spine_inner [expr {$column_x(0) - $hx - 1.54}]
-    set spine_outer [expr {$spine_inner - 2.0}]
-    set spine_shield [expr {$spine_inner - 1.0}]
-    set bridge_top -1e9
-    foreach key [array names taps bridge,*] {
-        lassign [split $key ,] kind row side
-        if {[llength $taps($key)] == 0} continue
-        set sign [expr {$side eq "left" ? -1 : 1}]
-        set y [slot_y $row_y([expr {$row + 1}]) upper]
-        set bridge_top [expr {max($bridge_top, $y + 0.26)}]
-        set inner [expr {$sign < 0 ? [tcl::mathfunc::max {*}$taps($key)] : [tcl::mathfunc::min {*}$taps($key)]}]
-        set inner_end [expr {$column_x($inner) + $column_flip($inner) * $top_centre - $sign * 0.4}]
-        set net $bridge_track($row,$side)
-        set own [expr {($net eq "bridgea") == ($side eq "left")}]
-        set spine [expr {-$sign * ($own ? $spine_inner : $spine_outer)}]
-        hwire metal4 $y $inner_end $spine 0.5
-        via v3 $spine $y
-        lappend bridge_spans [expr {$row + 1}] [expr {min($inner_end, $spine)}] [expr {max($inner_end, $spine)}]
-    }
-    foreach side {-1 1} {
-        foreach spine [list $spine_inner $spine_outer] net [list bridgea bridgeb] {
-            if {$side > 0} {set net [mirrored $net]}
-            set x [expr {-$side * $spine}]
-            set bottom_y [dict get $line_y $net]
-            vwire metal3 $x $bridge_top [expr {$bottom_y - 0.24}] 0.8
-            via v2 $x $bottom_y
-        }
-        set x [expr {-$side * $spine_shield}]
-        vwire metal3 $x $bridge_top [expr {[dict get $line_y vss] - 0.24}] 0.4
-        via v2 $x [dict get $line_y vss]
-    }
-
-    # Find the channels that need a sheet
-    # A channel gets one where a summing track crosses it or where it faces
-    # a column of summing units.
-    for {set column 0} {$column < $column_count} {incr column} {
-        set xs [lmap net $column_nets($column) {set track($column,$net)}]
-        set channel_low($column) [expr {[tcl::mathfunc::min {*}$xs] - $track_width / 2.0}]
-        set channel_high($column) [expr {[tcl::mathfunc::max {*}$xs] + $track_width / 2.0}]
-        if {"vss" ni $column_nets($column)} {error "cds_array: column $column has no vss track"}
-        set sheet($column) 0
-        set facing [expr {$column < $half_columns ? $column + 1 : $column - 1}]
-        foreach row $rows {
-            if {[string match sum* [lindex [unit_nets [lindex $row $facing]] 0]]} {set sheet($column) 1}
-        }
-    }
-    foreach {row low high} $sum_spans {
-        for {set column 0} {$column < $column_count} {incr column} {
-            if {$low < $channel_high($column) && $high > $channel_low($column)} {set sheet($column) 1}
-        }
-    }
-
-    # Shield the bottom-plate wiring under sheets
-    # In a sheet channel the tracks run on metal2 and the jumpers on
-    # metal1, under a metal3 sheet on vss that runs from the top row to the
-    # bottom row, so no summing metal above sees them. The sheet reaches
-    # from the channel to 1.4 um from the MiM caps of the column it faces,
-    # or into the centre gap up to 0.4 um from the summing dips. Below the
-    # sheet the tracks step up to metal3 to cross the bus lines.
-    set sheet_top [expr {$row_y(0) + 0.5}]
-    set sheet_bottom [expr {$row_y([expr {$row_count - 1}]) - 1.0}]
-    set rise_y [expr {$sheet_bottom - 0.8}]
-    set dip_clear 3.7
-    for {set column 0} {$column < $column_count} {incr column} {
-        if {!$sheet($column)} continue
-        set low $channel_low($column)
-        set high $channel_high($column)
-        if {$column == $half_columns - 1} {
-            set high [expr {-$dip_clear}]
-        } elseif {$column == $half_columns} {
-            set low $dip_clear
-        } elseif {$column < $half_columns} {
-            set high [expr {$column_x([expr {$column + 1}]) + $top_centre - 3.9}]
-        } else {
-            set low [expr {$column_x([expr {$column - 1}]) - $top_centre + 3.9}]
-        }
-        rect metal3 $low $sheet_bottom $high $sheet_top
-    }
-    foreach {column via_x y net} $jumpers {
-        set track_x $track($column,$net)
-        if {!$sheet($column)} {
-            via v2 $via_x $y
-            hwire metal2 $y $via_x $track_x 0.48
-            via v2 $track_x $y
-        } else {
-            via_stack $via_x $y 1 3
-            hwire metal1 $y $via_x $track_x 0.46
-            via_stack $track_x $y 1 [expr {$net eq "vss" ? 3 : 2}]
-        }
-    }
-
-    # Draw the column tracks down to their bus lines
-    # Bottom plates run down the columns on metal3, or metal2 under a
-    # sheet, and top plates along the rows on metal4, so the two meet only
-    # at right angles.
-    foreach key [array names track_taps] {
-        lassign [split $key ,] column net
-        set x $track($column,$net)
-        set y [expr {[tcl::mathfunc::max {*}$track_taps($key)] + 0.24}]
-        if {$sheet($column)} {
+    # Tie each bottom plate to its track
+    # A via2 lands in the plate's contact margin, and a metal1 jumper runs
+    # under the tracks to the unit's own.
+    foreach {column start step nets} $tracks {
+        set index 0
+        foreach net $nets {
+            set x [expr {$start + $index * $step}]
+            incr index
             if {$net eq "vss"} {
-                set y $sheet_bottom
-            } else {
-                vwire metal2 $x $y $rise_y $track_width
-                via v2 $x $rise_y
-                set y $rise_y
+                lappend shields $x
+                continue
             }
-        }
-        vwire metal3 $x $y [expr {[dict get $line_y $net] - 0.24}] $track_width
-        via v2 $x [dict get $line_y $net]
-    }
-
-    # Shield the summing and bridge metal4 along the row channels
-    # A vss track runs in the middle slot of a channel along every bridge
-    # track, so the bridge of one port does not couple into the units of
-    # the other port across the channel. It also runs wherever a summing
-    # track shares the channel with a bridge track, 3 um past the shared
-    # length, and across every column where a summing unit faces a unit
-    # with other nets over the channel. Under the latter a metal3 strip on
-    # vss runs along the same line, 1.4 um from both MiM caps, from the vss
-    # track beside the column to the column's own channel, because a
-    # metal4 edge and a metal3 edge each need a shield of their own layer.
-    # Stubs that cross the middle slot and the centre steps cut the track.
-    for {set row 1} {$row < $row_count} {incr row} {
-        set above [expr {$row - 1}]
-        set y [slot_y $row_y($row) middle]
-        set spans [list]
-        set strips [list]
-        set ties [list]
-        for {set column 0} {$column < $column_count} {incr column} {
-            if {$sheet($column)} {
-                lappend ties [expr {($channel_low($column) + $channel_high($column)) / 2.0}]
-            } else {
-                lappend ties $track($column,vss)
-            }
-        }
-        lappend ties $spine_shield [expr {-$spine_shield}]
-        foreach {bridge_row bridge_low bridge_high} $bridge_spans {
-            if {$bridge_row == $row} {lappend spans [list $bridge_low $bridge_high]}
-        }
-        foreach {sum_row sum_low sum_high} $sum_spans {
-            foreach {bridge_row bridge_low bridge_high} $bridge_spans {
-                if {$sum_row != $row || $bridge_row != $row} continue
-                set low [expr {max($sum_low, $bridge_low) - 3.0}]
-                set high [expr {min($sum_high, $bridge_high) + 3.0}]
-                if {$high - $low > 6.0} {lappend spans [list $low $high]}
-            }
-        }
-        for {set column 1} {$column < $column_count - 1} {incr column} {
-            set upper_nets [unit_nets [lindex $rows $above $column]]
-            set lower_nets [unit_nets [lindex $rows $row $column]]
-            if {![exposed $upper_nets $lower_nets] && ![exposed $lower_nets $upper_nets]} continue
-            set reach [expr {$sheet($column) ? -0.2 : 0.3}]
-            if {$column < $half_columns} {
-                set from $track([expr {$column - 1}],vss)
-                set to [expr {$channel_low($column) - $reach}]
-            } else {
-                set from $track([expr {$column + 1}],vss)
-                set to [expr {$channel_high($column) + $reach}]
-            }
-            hwire metal3 $y $from $to 0.52
-            lappend spans [list [expr {min($from, $to)}] [expr {max($from, $to)}]]
-            lappend strips [expr {min($from, $to)}] [expr {max($from, $to)}]
-            lappend ties [expr {$column_x($column) + $column_flip($column) * 1.5}]
-        }
-        if {![llength $spans]} continue
-
-        # Merge the spans and cut them
-        set merged [list]
-        foreach span [lsort -real -index 0 $spans] {
-            lassign $span low high
-            if {[llength $merged] && $low <= [lindex $merged end 1] + 1.0} {
-                lset merged end 1 [expr {max([lindex $merged end 1], $high)}]
-            } else {
-                lappend merged [list $low $high]
-            }
-        }
-        set cuts [list -4.0 4.0]
-        foreach {column stub_row track_y end} $stubs {
-            set ends [list $row_y($stub_row) [expr {$track_y + $end}]]
-            if {$y > [tcl::mathfunc::min {*}$ends] && $y < [tcl::mathfunc::max {*}$ends]} {
-                set stub_x [expr {$column_x($column) + $column_flip($column) * $top_centre}]
-                lappend cuts [expr {$stub_x - 0.8}] [expr {$stub_x + 0.8}]
-            }
-        }
-        set pieces $merged
-        foreach {cut_low cut_high} $cuts {
-            set kept [list]
-            foreach piece $pieces {
-                lassign $piece piece_low piece_high
-                if {$cut_high <= $piece_low || $cut_low >= $piece_high} {
-                    lappend kept $piece
-                    continue
-                }
-                if {$cut_low > $piece_low} {lappend kept [list $piece_low $cut_low]}
-                if {$cut_high < $piece_high} {lappend kept [list $cut_high $piece_high]}
-            }
-            set pieces $kept
-        }
-
-        # Draw the pieces and tie each to the vss metal3 below
-        foreach piece $pieces {
-            lassign $piece piece_low piece_high
-            if {$piece_high - $piece_low < 1.0} continue
-            set tied 0
-            foreach x $ties {
-                if {$x > $piece_low + 0.3 && $x < $piece_high - 0.3} {
-                    via v3 $x $y
-                    set tied 1
-                }
-            }
-            foreach {strip_low strip_high} $strips {
-                set low [expr {max($piece_low, $strip_low)}]
-                set high [expr {min($piece_high, $strip_high)}]
-                if {!$tied && $high - $low >= 1.2} {
-                    via v3 [expr {($low + $high) / 2.0}] $y
-                    set tied 1
-                }
-            }
-            if {!$tied} {error "cds_array: middle shield at row $row has no vss below it"}
-            hwire metal4 $y $piece_low $piece_high 0.4
+            dict set track_x $column,$net $x
         }
     }
-    puts "cds_array: plates routed"
+    foreach {column x y net} $bottoms {
+        if {![dict exists $track_x $column,$net]} {error "cds_array: no track for $net in column $column"}
+        set to [dict get $track_x $column,$net]
+        set from [expr {$x + $via_x}]
+        via v2 $from $y
+        via v1 $from $y
+        hwire metal1 $y $from $to 0.3
+        via v1 $to $y
+        set key $column,$net
+        if {![info exists reach($key)] || $y > $reach($key)} {set reach($key) $y}
+    }
 
-    # Draw the bus lines
+    # Draw the tracks down to the bus
+    set bus_top [expr {$bottom_y - 2.6}]
     set index 0
-    foreach pair $buses {
+    foreach net $buses {
         set y [expr {$bus_top - $index * $bus_pitch}]
         incr index
-        if {$pair eq "shield"} {
-            hwire metal2 $y $edge_x [expr {-$edge_x}] 0.4
+        if {$net eq "vss"} {
+            lappend shield_lines $y
+        } else {
+            set bus_y($net) $y
+        }
+    }
+    set bus_bottom [expr {$bus_top - ($index - 1) * $bus_pitch}]
+    dict for {key x} $track_x {
+        lassign [split $key ,] column net
+        set y [expr {$reach($key) + 0.24}]
+        if {$key in $upward} {set y $top_y}
+        if {[string match sum* $net]} {
+            # Climb to the spine just below the array
+            set low [expr {$bottom_y - 1.6}]
+            vwire metal2 $x $y [expr {$low - 0.24}] 0.3
+            via_stack $x $low 2 5
+            lappend bus_x($net) $x
             continue
         }
-        if {[llength $pair] == 1} {
-            hwire metal2 $y $edge_x [expr {-$edge_x}] 0.4
-            dict set array_pins $pair [list metal2 [expr {$edge_x + 0.3}] $y]
-        } else {
-            hwire metal2 $y $edge_x -0.6 0.4
-            hwire metal2 $y 0.6 [expr {-$edge_x}] 0.4
-            dict set array_pins [lindex $pair 0] [list metal2 [expr {$edge_x + 0.3}] $y]
-            dict set array_pins [lindex $pair 1] [list metal2 [expr {-$edge_x - 0.3}] $y]
+        vwire metal2 $x $y [expr {$bus_y($net) - 0.24}] 0.3
+        via v2 $x $bus_y($net)
+        lappend bus_x($net) $x
+        lappend verticals $x [expr {$bus_y($net) - 0.24}] $y $net
+        if {$key in $upward} {dict set array_pins $net [list metal2 $x $top_y]}
+    }
+
+    # Tie the shield tracks to vss at both ends of the array
+    foreach x $shields {
+        vwire metal2 $x $top_y $bus_bottom 0.3
+        lappend verticals $x $bus_bottom $top_y vss
+    }
+    puts "cds_array: bottom plates routed"
+
+    # Place the switches
+    # Every device of a row sits on the row's ring line, so its strips share
+    # the row's lowest micron and its rail runs straight. Port B's group sits
+    # below port A's.
+    set y [expr {$bus_bottom - 3.0}]
+    set parking 0
+    foreach port {a b} {
+        foreach {row type shared gate} $switch_rows {
+            set width_of [list]
+            set tallest 0.0
+            foreach bit [dict get $slots $port] {
+                set width 1
+                if {[dict exists $switch_width $bit]} {set width [dict get $switch_width $bit]}
+                if {$bit eq "end" && $shared eq "vref"} {set width 1}
+                set name $row$port$bit
+                incr parking 2000
+                box values $parking -200000 $parking -200000
+                magic::gencell sky130::sky130_fd_pr__${type}_g5v0d10v5 $name w $width l 0.5 nf 1 \
+                    guard 1 topc 1 botc 0 full_metal 1 viagb 100
+                set fy2 [expr {[lindex [cellname list property [instance list celldef $name] FIXED_BBOX] 3] / 200.0}]
+                set tallest [expr {max($tallest, 2.0 * $fy2)}]
+                lappend width_of $name $fy2
+                set size($name) $width
+            }
+            set ring_y [expr {$y - $tallest}]
+            set index 0
+            foreach {name fy2} $width_of {
+                set x [lindex $slot_x $index]
+                incr index
+                place_centre $name $x [expr {$ring_y + $fy2}] 0
+                set device($name) [list $x $ring_y $type $size($name)]
+            }
+            set row_ring($row$port) $ring_y
+            set row_top($row$port) $y
+            set y [expr {$ring_y - $row_gap}]
         }
+        set group_bottom($port) [expr {$y + $row_gap}]
+        set y [expr {$y - 5.0}]
     }
-    foreach net {colb outb} {
-        dict set array_pins $net [list metal2 [expr {-$edge_x - 0.3}] [dict get $line_y $net]]
-    }
-
-    # Shield the summing spines from the bus lines
-    # A metal3 plate on vss lies under both spines across the bus, joins
-    # the centre sheets above it and ties the shield lines to the vss line.
-    set plate_x [expr {$centre_gap - 0.5}]
-    rect metal3 [expr {-$plate_x}] [expr {$bus_top + 0.6}] $plate_x [expr {$bus_bottom - 0.6}]
-    rect metal3 [expr {-$dip_clear - 1.0}] [expr {$bus_top + 0.6}] [expr {$dip_clear + 1.0}] [expr {$sheet_bottom + 0.5}]
-    foreach y [concat [dict get $line_y vss] $shield_y] {
-        via v2 0 $y
-    }
-
-    # Place the switches below the bus, NMOS above PMOS
-    # Each PMOS sits half a pitch along from its NMOS, so the metal1 lanes
-    # of the lower row pass between the devices of the upper row.
-    set sum_jog [expr {$bus_bottom - 1.5}]
-    set nmos_base [expr {$sum_jog - 7.5}]
-    set pmos_base [expr {$nmos_base - 9.5}]
-    set cell_bottom [expr {$pmos_base - 1.0}]
-    foreach side {-1 1} port {a b} {
-        set loose_ends [list]
-        set index 0
-        foreach {width first second gate_n gate_p} $switches {
-            set first [string map [list % $port] $first]
-            set second [string map [list % $port] $second]
-            set gate_n [string map [list % $port] $gate_n]
-            set gate_p [string map [list % $port] $gate_p]
-            set x_n [expr {$side * ($switch_inner + $index * $device_pitch)}]
-            set x_p [expr {$x_n + $side * $device_pitch / 2.0}]
-            route_device N${port}$index nfet $width $x_n $side [list $first $second $gate_n] $line_y $nmos_base
-            route_device P${port}$index pfet $width $x_p $side [list $first $second $gate_p] $line_y $pmos_base
-            incr index
-        }
-        set outer_n [expr {$side * ($switch_inner + ($index - 1) * $device_pitch)}]
-
-        # Draw the body rails
-        foreach base [list $nmos_base $pmos_base] net {vss vdda} offset {4.5 5.4} {
-            set rail_y [expr {$base + 0.115}]
-            set end_x [expr {$outer_n + $side * $offset}]
-            hwire metal2 $rail_y [expr {$side * $switch_inner}] $end_x 0.46
-            via v1 $end_x $rail_y
-            vwire metal1 $end_x $rail_y [dict get $line_y $net] 0.3
-            via v1 $end_x [dict get $line_y $net]
-        }
-
-        # Join the autozero switch to the summing spine
-        set spine [expr {$side * $spine_x}]
-        set far_x $spine
-        foreach {net x y} $loose_ends {
-            if {![string match sum* $net]} {error "cds_array: $net has no bus line"}
-            vwire metal1 $x $y $sum_jog 0.3
-            via_stack $x $sum_jog 1 4
-            if {abs($x) > abs($far_x)} {set far_x $x}
-        }
-        hwire metal4 $sum_jog $far_x $spine 0.6
-    }
-
-    # Draw the summing spines down through the bus and switches
-    foreach net {suma sumb} x [list [expr {-$spine_x}] $spine_x] {
-        vwire metal4 $x $sum_top $cell_bottom 0.8
-        dict set array_pins $net [list metal4 $x [expr {$cell_bottom + 0.3}]]
-    }
-    puts "cds_array: switches placed"
-
-    # Label the ports
-    dict for {net pin} $array_pins {
-        if {[regexp {^(bit|bridge)} $net]} continue
-        label_port $net {*}$pin
-    }
+    set switch_bottom [expr {$y + 5.0 - 3.0}]
     select top cell
-    puts "cds_array: [box size] bottom $cell_bottom"
-    set ::array_bottom $cell_bottom
-    set ::array_edge $edge_x
-    set ::array_line_y $line_y
-    set ::array_corridor [expr {$switch_inner - 1.6}]
+    expand
+    select clear
+
+    # Read each device's drain strip and gate pad from the placed cell
+    # The strips of every width share the span from 0.66 um to 1.66 um above
+    # the ring line, so the row's vias sit at 1.16 um.
+    foreach name [array names device] {
+        lassign $device($name) x ring_y type
+        set sd_y [expr {$ring_y + 1.16}]
+        lassign [paint_box metal1 [expr {$x + 0.05}] [expr {$sd_y - 0.05}] [expr {$x + 0.9}] [expr {$sd_y + 0.05}]] s1 - s2 -
+        set strip [expr {($s1 + $s2) / 2.0 - $x}]
+        lassign [paint_box metal1 [expr {$x - 0.02}] [expr {$sd_y + 0.6}] [expr {$x + 0.02}] [expr {$sd_y + [lindex $device($name) 3] + 0.1}]] - g1 - g2
+        set pin($name) [list [expr {$x - $strip}] [expr {$x + $strip}] $sd_y [expr {($g1 + $g2) / 2.0}]]
+    }
+
+    # Wire each slot
+    # The shared side climbs to its row's metal3 line, the drain takes the
+    # slot's line, and the gate steps left on metal1 to its gate line. The
+    # end slot's autozero switch reaches the summing spine above its left
+    # strip, and its bridge reset reaches the bridge spine on metal4 below.
+    set edge_x 19.6
+    foreach port {a b} {
+        set index 0
+        foreach bit [dict get $slots $port] {
+            set x [lindex $slot_x $index]
+            incr index
+            foreach {row type shared gate} $switch_rows {
+                set name $row$port$bit
+                lassign $pin($name) left right sd_y gate_y
+                if {$bit eq "end"} {
+                    set gate_net [expr {$type eq "nfet" ? "az" : "azb"}]
+                    set kind [expr {$type eq "nfet" ? "t" : "tb"}]
+                } else {
+                    set gate_net t$port$bit[expr {$gate eq "tb" ? "b" : ""}]
+                    set kind $gate
+                }
+                set gate_x [expr {$x + [dict get $gate_offset $kind]}]
+                hwire metal1 $gate_y $x $gate_x 0.23
+                via v1 $gate_x $gate_y
+                lappend gate_taps($port,$gate_net) $gate_x $gate_y $kind $x
+                lappend rails($type) $row_ring($row$port)
+                # The end slots mirror, so each port's spines sit over its outer strip
+                if {$bit eq "end"} {
+                    lassign [expr {$port eq "a" ? [list $left $right] : [list $right $left]}] outer inner
+                }
+                if {$bit eq "end" && $shared eq "col"} {
+                    via_stack $outer $sd_y 1 5
+                    lappend drains(out$port) $inner $sd_y
+                } elseif {$bit eq "end"} {
+                    via_stack $inner $sd_y 1 3
+                    lappend row_taps($row$port) $inner $sd_y
+                    via v1 $outer $sd_y
+                    set low [expr {$row_ring($row$port) - 0.8}]
+                    vwire metal2 $outer [expr {$sd_y + 0.24}] $low 0.3
+                    via_stack $outer $low 2 4
+                    set spine $spine_x(bridge$port)
+                    hwire metal4 $low $outer $spine 0.6
+                    via v4 $spine $low
+                } else {
+                    via_stack $left $sd_y 1 3
+                    lappend row_taps($row$port) $left $sd_y
+                    lappend drains(bit$bit$port) $right $sd_y
+                }
+            }
+        }
+    }
+
+    # Draw the row lines and tie them to the bus through metal4 risers
+    set riser {cola -1.0 colb 1.0 vref -3.75}
+    foreach port {a b} {
+        foreach {row type shared gate} $switch_rows {
+            set net [expr {$shared eq "col" ? "col$port" : "vref"}]
+            set xs [lmap {x y} $row_taps($row$port) {set x}]
+            set y [lindex $row_taps($row$port) 1]
+            set rx [dict get $riser $net]
+            lappend xs $rx
+            hwire metal3 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] 0.4
+            via v3 $rx $y
+            vwire metal4 $rx $y $bus_y($net) 0.4
+            via v3 $rx $bus_y($net)
+            lappend bus_x($net) $rx
+        }
+    }
+
+    # Drop each bit line from its bus line through its drains
+    # Port B's lines pass port A's rows beside their slots and step across
+    # below them. Port B's output passes on metal4.
+    set drop_y [expr {$bus_bottom - 1.0}]
+    set jog_b [expr {$group_bottom(a) - 2.0}]
+    set jog_t [expr {$group_bottom(a) - 3.0}]
+    set jog_tb [expr {$group_bottom(a) - 4.0}]
+    foreach {net taps} [array get drains] {
+        set x [lindex $taps 0]
+        set low [expr {[tcl::mathfunc::min {*}[lmap {tx ty} $taps {set ty}]] - 0.24}]
+        foreach {tx ty} $taps {via v1 $tx $ty}
+        if {[string index $net end] eq "a"} {
+            drop $x $bus_y($net) $drop_y
+            vwire metal2 $x $drop_y $low 0.2
+            lappend bus_x($net) $x
+            lappend verticals $x $low $drop_y $net
+            continue
+        }
+        if {$net eq "outb"} {
+            set pass [expr {$x - 0.9}]
+            via_stack $x $jog_b 2 4
+            hwire metal4 $jog_b $x $pass 0.5
+            vwire metal4 $pass $jog_b $bus_y($net) 0.5
+            via v3 $pass $bus_y($net)
+        } else {
+            set pass [expr {$x - 0.395 + $bit_pass}]
+            drop $pass $bus_y($net) $drop_y
+            vwire metal2 $pass $drop_y $jog_b 0.3
+            via v2 $pass $jog_b
+            hwire metal3 $jog_b $pass $x 0.3
+            via v2 $x $jog_b
+            lappend verticals $pass $jog_b $drop_y $net
+        }
+        vwire metal2 $x $jog_b $low 0.2
+        lappend verticals $x $low $jog_b $net
+        lappend bus_x($net) $pass
+    }
+
+    # Run the gate lines to the bottom edge
+    # Port A's lines step right below its rows, to pass port B's slots.
+    foreach key [array names gate_taps] {
+        lassign [split $key ,] port net
+        set taps $gate_taps($key)
+        lassign $taps x - kind slot
+        set top [expr {[tcl::mathfunc::max {*}[lmap {tx ty tk ts} $taps {set ty}]] + 0.24}]
+        if {$port eq "a"} {
+            set jog [expr {$kind eq "t" ? $jog_t : $jog_tb}]
+            set pass [expr {$slot + [dict get $gate_pass $kind]}]
+            vwire metal2 $x $top $jog 0.2
+            via v2 $x $jog
+            hwire metal3 $jog $x $pass 0.3
+            via v2 $pass $jog
+            lappend verticals $x $jog $top $net
+            set x $pass
+            set top $jog
+        }
+        vwire metal2 $x $top $switch_bottom 0.2
+        lappend verticals $x $switch_bottom $top $net
+        if {[string match az* $net]} {
+            lappend az_x($net) $x
+        } else {
+            dict set array_pins $net [list metal2 $x [expr {$switch_bottom + 0.3}]]
+        }
+    }
+
+    # Join the autozero gates of the two end slots along the bottom
+    foreach net {az azb} y [list [expr {$switch_bottom + 0.6}] [expr {$switch_bottom + 1.5}]] {
+        set xs $az_x($net)
+        foreach x $xs {via v2 $x $y}
+        hwire metal3 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] 0.3
+        dict set array_pins $net [list metal2 [lindex $xs 0] [expr {$switch_bottom + 0.3}]]
+    }
+
+    # Check that no two vertical metal2 lines of different nets meet
+    foreach {x1 low1 high1 net1} $verticals {
+        foreach {x2 low2 high2 net2} $verticals {
+            if {$net1 eq $net2 || abs($x1 - $x2) >= 0.45} continue
+            if {min($high1, $high2) > max($low1, $low2)} {
+                error "cds_array: $net1 at $x1 meets $net2 at $x2"
+            }
+        }
+    }
+
+    # Draw the bus lines
+    foreach net [array names bus_x] {
+        if {[string match sum* $net]} continue
+        set xs $bus_x($net)
+        hwire metal3 $bus_y($net) [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] 0.3
+    }
+    foreach y $shield_lines {
+        hwire metal3 $y [expr {-$edge_x}] $edge_x 0.3
+        foreach x $shields {via v2 $x $y}
+    }
+
+    # Draw the rails
+    # Each row's ring bottoms join on metal1, to a vss line down the left
+    # edge and a vdda line down the right edge, both on metal1 under the
+    # whole strip.
+    set rail_x 19.7
+    foreach type {nfet pfet} sign {-1 1} {
+        foreach y [lsort -unique -real $rails($type)] {
+            hwire metal1 $y [expr {$sign * $rail_x}] [expr {-$sign * ($rail_x - 0.7)}] 0.23
+        }
+    }
+    foreach net {vss vdda} sign {-1 1} {
+        vwire metal1 [expr {$sign * $rail_x}] $switch_bottom $top_y 0.3
+        dict set array_pins $net [list metal1 [expr {$sign * $rail_x}] [expr {$switch_bottom + 0.3}]]
+    }
+    via_stack [expr {-$rail_x + 0.05}] [expr {$bottom_y - 1.0}] 1 4
+
+    # Join the n-wells of each PMOS row across the strip
+    foreach port {a b} {
+        foreach {row type shared gate} $switch_rows {
+            if {$type ne "pfet"} continue
+            rect nwell [expr {-$edge_x - 0.4}] [expr {$row_ring($row$port) - 0.5}] [expr {$edge_x + 0.4}] [expr {$row_top($row$port) + 0.6}]
+        }
+    }
+
+    # Run the spines down the sides
+    foreach {net x} $spines {
+        vwire metal5 $x [expr {$switch_bottom + 1.0}] [expr {$top_y + 0.5}] 1.6
+    }
+
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts [format "cds_array: %.1f x %.1f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+    set array_top $top_y
+    set array_bottom $switch_bottom
 }

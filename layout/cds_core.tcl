@@ -1,4 +1,4 @@
-# CDS core: two amplifiers around one common-centroid unit array
+# CDS core: a 40 um strip with the unit array below the two amplifiers
 
 set layout_dir [file dirname [file normalize [info script]]]
 source [file join $layout_dir cds_array.tcl]
@@ -15,15 +15,24 @@ set core_ports {
     vbn vbnc vbp vbpc vdda vss
 }
 
-# Level lines between the OTAs and the array, top first
-# Shared lines run from one OTA's pin to the other's, below the summing
-# spines, so no metal4 line crosses a spine.
-set levels {sum out vref vdda vss vbn vbnc vbp vbpc}
-set level_pitch 1.2
+# Amplifier stack
+# Port B's amplifier sits on the array, port A's above it upside down, so
+# both face the channel between them, where their bias pins meet.
+set lower_gap 6.0
+set channel 9.0
+set level_pitch 0.8
 
-# Metal1 lanes that carry OTA nets up to the bus, at |x| from the centre
-set lanes {out 3.5 vref 4.5 vdda 5.5 vss 6.5}
-set ota_inset 8.0
+# Lines on metal4 past the amplifiers, at their x
+set side_lines {outa -12.9 outb 12.9 vbn -13.65 vbnc -14.4 vbp -15.15 vbpc -15.9 cola -16.65 vref 13.65 colb 14.4}
+
+# Levels below the lower amplifier, bottom first, each on metal3
+set lower_levels {colb cola vref outb outa}
+
+# Levels of the channel, bottom first: layer and net
+set channel_levels {
+    metal3 outb metal3 sumb metal3 outa metal3 suma
+    metal4 vbpc metal4 vbp metal4 vbnc metal4 vbn metal4 vref
+}
 
 # Place a cell with its bounding box's lower-left corner at x y
 proc place_cell {cell name x y flip} {
@@ -31,7 +40,7 @@ proc place_cell {cell name x y flip} {
     set instance [getcell $cell]
     select cell $instance
     identify $name
-    if {$flip} {sideways}
+    if {$flip} {upsidedown}
     lassign [box values] x1 y1
     set dx [expr {[um $x] - $x1}]
     set dy [expr {[um $y] - $y1}]
@@ -45,12 +54,12 @@ cds_array_draw
 snap internal
 load cds_array
 select top cell
-set array_box [box values]
+lassign [box values] array_x1 array_y1
 ota_fc_draw
 snap internal
 units internal
 
-# Read the OTA pins
+# Read the OTA and its pins
 load ota_fc
 select top cell
 lassign [box values] ota_x1 ota_y1 ota_x2 ota_y2
@@ -59,95 +68,126 @@ set ota_height [expr {($ota_y2 - $ota_y1) / 200.0}]
 foreach net {inp inn out vbn vbnc vbp vbpc vdda vss} {
     findlabel $net
     lassign [box values] x1 y1 x2 y2
-    set ota_pin($net) [list [expr {(($x1 + $x2) / 2.0 - $ota_x1) / 200.0}] [expr {($x2 - $x1) / 200.0}]]
+    set ota_pin($net) [expr {(($x1 + $x2) / 2.0 - $ota_x1) / 200.0 - $ota_width / 2.0}]
+    set pin_depth [expr {($ota_y2 - $y1) / 200.0}]
 }
 puts "cds_core: OTA $ota_width x $ota_height um"
 
-# Place the array and the two OTAs
-# The OTA of port B is the mirror image of port A's.
+# Place the array and the amplifiers
 load cds_core -silent
 snap internal
 units internal
-lassign $array_box array_x1 array_y1
 place_cell cds_array array [expr {$array_x1 / 200.0}] [expr {$array_y1 / 200.0}] 0
-set level_top [expr {$array_bottom - 1.5}]
-set ota_top [expr {$level_top - ([llength $levels] - 1) * $level_pitch - 1.5}]
-set ota_bottom [expr {$ota_top - $ota_height}]
-place_cell ota_fc ota_a [expr {-$ota_inset - $ota_width}] $ota_bottom 0
-place_cell ota_fc ota_b $ota_inset $ota_bottom 1
-snap internal
+set lower_y [expr {$array_top + $lower_gap}]
+set upper_y [expr {$lower_y + $ota_height + $channel}]
+set core_top [expr {$upper_y + $ota_height}]
+place_cell ota_fc ota_b [expr {-$ota_width / 2.0}] $lower_y 0
+place_cell ota_fc ota_a [expr {-$ota_width / 2.0}] $upper_y 1
+set pin_b [expr {$lower_y + $ota_height}]
+set pin_a $upper_y
 
-# Net of each OTA pin for each port
-set ota_nets {inp vref inn sum out out vbn vbn vbnc vbnc vbp vbp vbpc vbpc vdda vdda vss vss}
+# Bring the array's upward tracks out to their side lines
 set index 0
-foreach level $levels {
-    set level_y($level) [expr {$level_top - $index * $level_pitch}]
+foreach net $lower_levels {
+    set y [expr {$array_top + 1.6 + $index * $level_pitch}]
+    incr index
+    lassign [dict get $array_pins $net] layer x
+    set side [dict get $side_lines $net]
+    vwire metal2 $x $array_top [expr {$y + 0.24}] 0.3
+    via v2 $x $y
+    hwire metal3 $y $x $side 0.3
+    via v3 $side $y
+    set side_bottom($net) $y
+}
+
+# Lay out the channel levels
+set index 0
+foreach {layer net} $channel_levels {
+    set level($net) [expr {$pin_b + 0.8 + $index * $level_pitch}]
     incr index
 }
 
-# Bring each OTA pin up to its level line
-foreach port {a b} {
-    foreach {pin net} $ota_nets {
-        lassign $ota_pin($pin) offset width
-        if {$port eq "a"} {
-            set x [expr {-$ota_inset - $ota_width + $offset}]
-        } else {
-            set x [expr {$ota_inset + $ota_width - $offset}]
-        }
-        set y $level_y($net)
-        vwire metal2 $x $ota_top [expr {$y + 0.24}] $width
-        via_stack $x $y 2 4
-        lappend level_pins($net,$port) $x
+# Run the side lines up to their levels or the top edge
+# The outputs end in the channel, the bias lines start there, and the
+# inputs and vref run from the array to the top edge.
+foreach {net x} $side_lines {
+    set from [expr {([info exists side_bottom($net)] ? $side_bottom($net) : $level($net)) - 0.15}]
+    set to [expr {[string match out* $net] ? $level($net) : $core_top}]
+    vwire metal4 $x $from $to 0.3
+}
+
+# Join each amplifier output to its side line
+foreach port {b a} {
+    set net out$port
+    set y $level($net)
+    set x $ota_pin(out)
+    via v3 [dict get $side_lines $net] $y
+    hwire metal3 $y [dict get $side_lines $net] $x 0.3
+    via v2 $x $y
+    if {$port eq "b"} {
+        vwire metal2 $x [expr {$pin_b - $pin_depth}] [expr {$y + 0.24}] 0.4
+    } else {
+        vwire metal2 $x [expr {$y - 0.24}] [expr {$pin_a + $pin_depth}] 0.4
+    }
+    label_port $net metal3 [expr {($x + [dict get $side_lines $net]) / 2.0}] $y
+}
+
+# Join each summing spine to its amplifier's inverting input
+foreach port {b a} {
+    set net sum$port
+    set y $level($net)
+    set spine $spine_x(sum$port)
+    set x $ota_pin(inn)
+    vwire metal5 $spine $array_top [expr {$y + 0.8}] 1.6
+    via v4 $spine $y
+    via v3 $spine $y
+    hwire metal3 $y $spine $x 0.3
+    via v2 $x $y
+    if {$port eq "b"} {
+        vwire metal2 $x [expr {$pin_b - $pin_depth}] [expr {$y + 0.24}] 0.4
+    } else {
+        vwire metal2 $x [expr {$y - 0.24}] [expr {$pin_a + $pin_depth}] 0.4
     }
 }
 
-# Draw the level lines
-# Port lines end at the summing spine or at the port's own lane; shared
-# lines join both OTAs and carry a lane of their own on each side, so the
-# two summing spines and output lanes see the same neighbours.
-foreach net $levels {
-    set y $level_y($net)
-    if {$net eq "sum" || $net eq "out"} {
-        foreach port {a b} sign {-1 1} {
-            set x [lindex $level_pins($net,$port) 0]
-            if {$net eq "sum"} {
-                set end [expr {$sign * $spine_x}]
-                vwire metal4 $end $array_bottom [expr {$y - 0.25}] 0.8
-            } else {
-                set end [expr {$sign * [dict get $lanes out]}]
-                via_stack $end $y 1 4
-                vwire metal1 $end $y [dict get $array_line_y out$port] 0.3
-                via v1 $end [dict get $array_line_y out$port]
-            }
-            hwire metal4 $y $x $end 0.5
-        }
-        continue
-    }
-    set xs [concat $level_pins($net,a) $level_pins($net,b)]
-    set left [tcl::mathfunc::min {*}$xs]
-    set right [tcl::mathfunc::max {*}$xs]
-    if {[dict exists $lanes $net]} {
-        foreach sign {-1 1} {
-            set lane [expr {$sign * [dict get $lanes $net]}]
-            via_stack $lane $y 1 4
-            vwire metal1 $lane $y [dict get $array_line_y $net] 0.3
-            via v1 $lane [dict get $array_line_y $net]
-        }
-    }
-    hwire metal4 $y [expr {$left - 0.5}] $right 0.5
-    set level_end($net) [expr {$left - 0.5}]
+# Join the bias pins of the two amplifiers and take each to its side line
+set pin_nets {inp vref vbn vbn vbnc vbnc vbp vbp vbpc vbpc vdda vdda vss vss}
+foreach {pin net} $pin_nets {
+    set x $ota_pin($pin)
+    vwire metal2 $x [expr {$pin_b - $pin_depth}] [expr {$pin_a + $pin_depth}] 0.4
+    if {![info exists level($net)]} continue
+    set y $level($net)
+    via v2 $x $y
+    via v3 $x $y
+    set side [dict get $side_lines $net]
+    hwire metal4 $y $x [expr {$side + ($side < $x ? -0.15 : 0.15)}] 0.3
+}
+
+# Tie the amplifiers' rails to the supply lines at the edges
+# Each amplifier's rails span its width on metal1, vss at its outer end and
+# vdda at the channel's side.
+foreach {net y} [list vss $lower_y vdda $pin_b vdda $pin_a vss $core_top] {
+    set sign [expr {$net eq "vss" ? -1 : 1}]
+    set inner [expr {$y == $lower_y || $y == $pin_a ? $y + 0.35 : $y - 0.35}]
+    hwire metal1 $inner [expr {$sign * $ota_width / 2.0}] [expr {$sign * 19.7}] 0.5
+}
+foreach net {vss vdda} sign {-1 1} {
+    vwire metal1 [expr {$sign * 19.7}] $array_top $core_top 0.3
 }
 
 # Label the ports on metal in the top cell
-# Ports that live on the array's bus get a short metal2 tab over the line.
+# Ports that live inside the array get a short tab over their line.
 foreach net $core_ports {
-    if {[info exists level_end($net)]} {
-        label_port $net metal4 [expr {$level_end($net) + 0.2}] $level_y($net)
-    } else {
-        lassign [dict get $array_pins $net] layer x y
-        rect $layer [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
-        label_port $net $layer $x $y
+    if {$net in {outa outb}} continue
+    if {[dict exists $side_lines $net] && ![string match out* $net]} {
+        set x [dict get $side_lines $net]
+        rect metal4 [expr {$x - 0.15}] [expr {$core_top - 0.6}] [expr {$x + 0.15}] $core_top
+        label_port $net metal4 $x [expr {$core_top - 0.3}]
+        continue
     }
+    lassign [dict get $array_pins $net] layer x y
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.3}] [expr {$x + 0.1}] [expr {$y + 0.3}]
+    label_port $net $layer $x $y
 }
 
 # Write the core
