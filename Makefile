@@ -60,9 +60,9 @@ $(SHIFTER_GDS): layout/ls_up.tcl
 	@grep "^ls_up:" build/layout/ls_up.log
 	@test -f $@ || (echo "magic wrote no $@"; exit 1)
 
-# Draw the core and the comparator at one scale for the documents, with the Python that has klayout
-layout-png: $(CORE_GDS) $(CMP_GDS)
-	$${PYTHON_EXE:-python3} doc/plot_layout.py $(CORE_GDS) $(CMP_GDS) doc/drawn_layout.png
+# Draw the drawn blocks at one scale for the documents, with the Python that has klayout
+layout-png: $(CORE_GDS) $(CMP_GDS) $(LOAD_GDS) $(SHIFTER_GDS)
+	$${PYTHON_EXE:-python3} doc/plot_layout.py $(CORE_GDS) $(CMP_GDS) $(LOAD_GDS) $(SHIFTER_GDS) doc/drawn_layout.png
 
 # Run the logic bench and the reset test in Icarus
 logic-bench:

@@ -39,8 +39,10 @@ XMazn out az sum vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMazp out azb sum vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 
 * Bridge capacitor Cb
-* one unit, sets the trim step; its top plate faces the bridge, as every bank unit's does
-XCbridge bridge sum sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* sets the trim step
+* A short unit, because the summing and bridge spines of the drawn strip run side by side and
+* add about 35 fF in parallel, so the two together make about one unit.
+XCbridge sum bridge sky130_fd_pr__cap_mim_m3_1 w=5 l=2
 
 * Bridge reset to vref during autozero
 * small, resets 64 Cu well inside autozero

@@ -453,12 +453,25 @@ the bench.
    * - D10
      - Layout of the first core: adjacent bus lines, AABB mirrors without
        dummies, 7.4% MIM density and a routing script.
-     - Open. It goes with the core's redraw as a 40 um strip.
-     -
-   * - E1, E2, E3, E5
+     - The core is redrawn as a 40 um strip. The bottom-plate tracks run
+       under their unit column on metal2 with no channel between columns,
+       and a vss track separates the column lines, the output lines and the
+       two ports' bit lines, under the array and in the bus below it. The
+       OTA's folding sinks and top mirror are ABBA with dummies at their ends,
+       and its input pair ABBAABBA. layout/cds_array.tcl reads as a placement
+       table, a track table and a switch-slot table with straight wires.
+     - signoff/core.toml in CI: DRC, LVS, extraction and core_settling on the
+       extracted strip (0.70, 0.73 and 0.67 us). The active MIM plates cover
+       4,477 um2 of the strip's 24,319 um2 (18.4%), 31.8% with the dummy
+       ring.
+   * - E5
+     - The core did not fit 40 um x 550 um at the first release's pitches.
+     - The core budget is 40 um x 750 um. The strip holds the array in three
+       unit columns on a 6.9 um row pitch, with both amplifiers above it.
+     - The drawn strip is 40.0 um x 608.0 um (signoff/core.toml in CI).
+   * - E1, E2, E3
      - Bias sent along the line as voltages, one VPIXEL switch pair at the
-       line's end, bias lines charging the whole line at start-up, and the
-       core's height at the slice pitch.
+       line's end, and bias lines charging the whole line at start-up.
      - Open. They go with the slice, its local bias, its VPIXEL switches and
        its start-up bench.
      -

@@ -1,8 +1,9 @@
 """Draw the drawn blocks' GDS side by side, at one scale, as a PNG for the documents
 
 Generated figure: doc/drawn_layout.png is written by this script from
-build/layout/cds_core.gds and build/layout/cmp_sa.gds (make layout-png). It
-runs under the Python that carries the klayout module ($PYTHON_EXE).
+build/layout/cds_core.gds, cmp_sa.gds, col_load.gds and ls_up.gds (make
+layout-png). It runs under the Python that carries the klayout module
+($PYTHON_EXE).
 """
 
 import os
@@ -12,9 +13,9 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 900
+WIDTH = 480
 GAP_UM = 20.0
-DEFAULT_GDS = [Path("build/layout/cds_core.gds"), Path("build/layout/cmp_sa.gds")]
+DEFAULT_GDS = [Path(f"build/layout/{cell}.gds") for cell in ("cds_core", "cmp_sa", "col_load", "ls_up")]
 DEFAULT_PNG = Path("doc/drawn_layout.png")
 
 

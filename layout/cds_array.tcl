@@ -75,12 +75,10 @@ set placement {
 }
 
 # Plate nets of each capacitor letter, top plate first
-# The bridge capacitor turns its top plate to the bridge, so that every top
-# plate of a row is on one net.
 set plates {
     S {sum% col%}
     F {sum% out%}
-    C {bridge% sum%}
+    C {sum% bridge%}
     5 {bridge% bit5%}
     4 {bridge% bit4%}
     3 {bridge% bit3%}
@@ -91,29 +89,31 @@ set plates {
     M {bridge% vref}
     D {vss vss}
 }
-set unit_length {H 2.65}
+set unit_length {H 2.65 C 2.0}
 
 # Columns: centre, and whether the unit is flipped
 # The active columns sit 1.34 um (the kit's MiM cap to metal3 spacing) plus
-# their plate margins apart. Each dummy column turns its contact side to the
-# strip's edge, so abutted strips keep that spacing too.
-set columns {-16.42 1 -8.1 0 0.0 0 8.1 0 16.42 0}
+# their plate margins apart. The outer active columns turn their top plates
+# outwards and each dummy column turns its contact side to the strip's edge,
+# so the array mirrors and abutted strips keep that spacing too.
+set columns {-16.42 1 -8.1 0 0.0 0 8.1 1 16.42 0}
 set row_pitch 6.9
 
-# Top-plate spines on metal5 over the dummy columns: sum outside, bridge inside
-set spines {suma -18.0 bridgea -14.6 sumb 18.0 bridgeb 14.6}
+# Top-plate spines on metal5 over the dummy columns: bridge outside, sum inside
+# The bridge capacitor's top plate reaches its summing spine on metal5 over
+# its own row, so the bridge track of that row does not take it.
+set spines {bridgea -18.35 suma -14.6 bridgeb 18.35 sumb 14.6}
 
 # Bottom-plate tracks on metal2 under each column: column, first x, step, nets
 # A vss track runs between the column lines, the output lines and the bit
 # lines of the two ports.
 set tracks {
     1 -6.3  -0.6 {vss bit5a bit3a bit1a vss cola vss colb vss bit5b bit3b bit1b bithb vss}
-    1 -17.4 -0.6 {vss suma vss}
+    1 -17.4 -0.6 {vss bridgea vss}
     2 2.1   -0.6 {vss outa vss outb vss bit4a bit2a bit0a vss bit4b bit2b bit0b}
     2 3.4   0.6  {vref}
-    3 9.9   -0.6 {vss bit5a bit3a bit1a bitha vss bit5b bit3b bit1b vss}
-    3 11.4  0.6  {vss colb vss cola vss}
-    3 17.4  0.6  {vss sumb vss}
+    3 6.3   0.6  {vss bit5a bit3a bit1a bitha vss bit5b bit3b bit1b vss colb vss cola vss}
+    3 17.4  0.6  {vss bridgeb vss}
 }
 
 # Tracks that leave the array at its top, for the amplifiers and the inputs
@@ -131,11 +131,13 @@ set bus_pitch 0.8
 # Each slot holds one bit's four switches, one a row, at one x: the bit line
 # drops through the slot over every drain, and the two gate lines rise from
 # the bottom. The end slot holds the autozero switch in the column rows and
-# the bridge reset in the reference rows.
+# the bridge reset in the reference rows. Port B's bit lines pass port A's
+# rows beside their slots, two of them under the summing spines, so those
+# two are the bits that stay on vref while port B holds its code.
 set slot_x {-17.5 -12.5 -7.5 -2.5 2.5 7.5 12.5 17.5}
 set slots {
     a {end 5 4 3 2 1 0 h}
-    b {h 0 1 2 3 4 5 end}
+    b {h 5 1 2 3 4 0 end}
 }
 set switch_rows {
     coln nfet col  t
@@ -307,7 +309,8 @@ proc cds_array_draw {} {
                 continue
             }
             set unit_top($row,$column) $top
-            lappend bottoms $column $x $y $bottom
+            lappend bottoms $column [expr {$x + $side * $via_x}] $y $bottom
+            set unit_side($row,$column) $side
         }
     }
     puts "cds_array: units placed"
@@ -319,18 +322,29 @@ proc cds_array_draw {} {
     set last_row [expr {$row_count - 2}]
     foreach {net x} $spines {set spine_x($net) $x}
     for {set row $first_row} {$row <= $last_row} {incr row} {
-        set nets [lsort -unique [lmap key [array names unit_top $row,*] {set unit_top($key)}]]
-        if {[llength $nets] != 1} {error "cds_array: row $row has top nets $nets"}
-        set net [lindex $nets 0]
         set y $row_y($row)
         set track_y [expr {$y + $track_dy}]
         set stubs [list]
+        set nets [list]
         foreach key [array names unit_top $row,*] {
             set column [lindex [split $key ,] 1]
-            set stub_x [expr {[lindex $column_x $column] + $top_x}]
+            set side $unit_side($row,$column)
+            set stub_x [expr {[lindex $column_x $column] + $side * $top_x}]
+            set top $unit_top($key)
+            if {[string index [lindex $rows $row $column] 0] eq "C"} {
+                set hop_x [expr {[lindex $column_x $column] - $side * ($half_x - $top_x)}]
+                rect metal4 $hop_x [expr {$y - 0.5}] $stub_x [expr {$y + 0.5}]
+                via v4 $hop_x $y
+                hwire metal5 $y $hop_x $spine_x($top) 1.6
+                continue
+            }
             vwire metal4 $stub_x $y [expr {$track_y + 0.2}] 1.0
             lappend stubs $stub_x
+            lappend nets $top
         }
+        set nets [lsort -unique $nets]
+        if {[llength $nets] != 1} {error "cds_array: row $row has top nets $nets"}
+        set net [lindex $nets 0]
         set spine $spine_x($net)
         set far [expr {$spine < 0 ? [tcl::mathfunc::max {*}$stubs] + 0.5 : [tcl::mathfunc::min {*}$stubs] - 0.5}]
         hwire metal4 $track_y $far $spine 0.4
@@ -339,7 +353,7 @@ proc cds_array_draw {} {
         # Shield the track from the row above, from the inner spine's pad to
         # the far dummy column, where it ties to that row's dummy
         set sign [expr {$spine < 0 ? 1 : -1}]
-        set inner [expr {abs($spine_x(bridgea))}]
+        set inner [expr {abs($spine_x(suma))}]
         set start [expr {-$sign * ($inner - 1.0)}]
         set end [expr {$sign * [lindex $columns 8]}]
         set shield_y [expr {$y + $shield_dy}]
@@ -379,7 +393,7 @@ proc cds_array_draw {} {
     foreach {column x y net} $bottoms {
         if {![dict exists $track_x $column,$net]} {error "cds_array: no track for $net in column $column"}
         set to [dict get $track_x $column,$net]
-        set from [expr {$x + $via_x}]
+        set from $x
         via v2 $from $y
         via v1 $from $y
         hwire metal1 $y $from $to 0.3
@@ -389,7 +403,7 @@ proc cds_array_draw {} {
     }
 
     # Draw the tracks down to the bus
-    set bus_top [expr {$bottom_y - 2.6}]
+    set bus_top [expr {$bottom_y - 3.0}]
     set index 0
     foreach net $buses {
         set y [expr {$bus_top - $index * $bus_pitch}]
@@ -405,7 +419,7 @@ proc cds_array_draw {} {
         lassign [split $key ,] column net
         set y [expr {$reach($key) + 0.24}]
         if {$key in $upward} {set y $top_y}
-        if {[string match sum* $net]} {
+        if {[string match bridge* $net]} {
             # Climb to the spine just below the array
             set low [expr {$bottom_y - 1.6}]
             vwire metal2 $x $y [expr {$low - 0.24}] 0.3
@@ -509,23 +523,26 @@ proc cds_array_draw {} {
                 via v1 $gate_x $gate_y
                 lappend gate_taps($port,$gate_net) $gate_x $gate_y $kind $x
                 lappend rails($type) $row_ring($row$port)
-                # The end slots mirror, so each port's spines sit over its outer strip
+                # The end slots mirror, so each port's bridge spine sits over
+                # its outer strip and its summing spine beside it.
                 if {$bit eq "end"} {
                     lassign [expr {$port eq "a" ? [list $left $right] : [list $right $left]}] outer inner
                 }
                 if {$bit eq "end" && $shared eq "col"} {
-                    via_stack $outer $sd_y 1 5
-                    lappend drains(out$port) $inner $sd_y
+                    via_stack $inner $sd_y 1 4
+                    set spine $spine_x(sum$port)
+                    hwire metal4 $sd_y $inner $spine 0.6
+                    via v4 $spine $sd_y
+                    set spine_end(sum$port) $sd_y
+                    lappend drains(out$port) $outer $sd_y
                 } elseif {$bit eq "end"} {
                     via_stack $inner $sd_y 1 3
                     lappend row_taps($row$port) $inner $sd_y
                     via v1 $outer $sd_y
                     set low [expr {$row_ring($row$port) - 0.8}]
                     vwire metal2 $outer [expr {$sd_y + 0.24}] $low 0.3
-                    via_stack $outer $low 2 4
-                    set spine $spine_x(bridge$port)
-                    hwire metal4 $low $outer $spine 0.6
-                    via v4 $spine $low
+                    via_stack $outer $low 2 5
+                    set spine_end(bridge$port) $low
                 } else {
                     via_stack $left $sd_y 1 3
                     lappend row_taps($row$port) $left $sd_y
@@ -637,7 +654,7 @@ proc cds_array_draw {} {
 
     # Draw the bus lines
     foreach net [array names bus_x] {
-        if {[string match sum* $net]} continue
+        if {[string match bridge* $net]} continue
         set xs $bus_x($net)
         hwire metal3 $bus_y($net) [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] 0.3
     }
@@ -671,8 +688,10 @@ proc cds_array_draw {} {
     }
 
     # Run the spines down the sides
+    # Each summing spine ends below its own autozero switch, and each bridge
+    # spine below its own bridge reset.
     foreach {net x} $spines {
-        vwire metal5 $x [expr {$switch_bottom + 1.0}] [expr {$top_y + 0.5}] 1.6
+        vwire metal5 $x [expr {$spine_end($net) - 1.0}] [expr {$top_y + 0.5}] 1.6
     }
 
     select top cell

@@ -19,18 +19,19 @@ set core_ports {
 # Port B's amplifier sits on the array, port A's above it upside down, so
 # both face the channel between them, where their bias pins meet.
 set lower_gap 6.0
-set channel 9.0
+set channel 10.6
 set level_pitch 0.8
 
 # Lines on metal4 past the amplifiers, at their x
-set side_lines {outa -12.9 outb 12.9 vbn -13.65 vbnc -14.4 vbp -15.15 vbpc -15.9 cola -16.65 vref 13.65 colb 14.4}
+set side_lines {outa -12.9 outb 12.9 vbn -13.65 vbnc -14.4 vbp -15.15 vbpc -15.9 cola -16.65 vref 13.65 colb 16.65}
 
 # Levels below the lower amplifier, bottom first, each on metal3
 set lower_levels {colb cola vref outb outa}
 
 # Levels of the channel, bottom first: layer and net
+# A vss line runs between each summing level and the next output level.
 set channel_levels {
-    metal3 outb metal3 sumb metal3 outa metal3 suma
+    metal3 outb metal3 sumb metal3 shieldb metal3 suma metal3 shielda metal3 outa
     metal4 vbpc metal4 vbp metal4 vbnc metal4 vbn metal4 vref
 }
 
@@ -138,16 +139,25 @@ foreach port {b a} {
     set y $level($net)
     set spine $spine_x(sum$port)
     set x $ota_pin(inn)
+    set drop [expr {$spine < 0 ? -11.5 : 11.5}]
     vwire metal5 $spine $array_top [expr {$y + 0.8}] 1.6
-    via v4 $spine $y
-    via v3 $spine $y
-    hwire metal3 $y $spine $x 0.3
+    hwire metal5 $y $spine $drop 1.6
+    via v4 $drop $y
+    via v3 $drop $y
+    hwire metal3 $y $drop $x 0.3
     via v2 $x $y
     if {$port eq "b"} {
         vwire metal2 $x [expr {$pin_b - $pin_depth}] [expr {$y + 0.24}] 0.4
     } else {
         vwire metal2 $x [expr {$y - 0.24}] [expr {$pin_a + $pin_depth}] 0.4
     }
+}
+
+# Draw the shields of the summing levels and tie them to the vss pins
+foreach net {shielda shieldb} {
+    set y $level($net)
+    hwire metal3 $y -12.5 12.5 0.3
+    via v2 $ota_pin(vss) $y
 }
 
 # Join the bias pins of the two amplifiers and take each to its side line

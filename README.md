@@ -27,6 +27,9 @@ through d_cosim with Verilator.
  controller (logic/ctrl.sv) -> RST TX SEL AZ CRST VPSEL SWAP CMPCLK TRIMA TRIMAH -> [ls_up] x15 -> VDDA gates
 ```
 
+The blocks marked drawn, and col_load and ls_up, are drawn in Magic at the 40 um slice pitch
+and simulated extracted in every bench that holds them.
+
 ## Trim without comparator offset
 
 The comparator sees each port output through an 8 Cu coupling capacitor that is reset to VREF
@@ -133,12 +136,13 @@ and pass the measurement tests with
 
     python3 -m pip install scipy pytest matplotlib && make test
 
-`make layout` draws the core and the comparator into build/layout/cds_core.gds and
-build/layout/cmp_sa.gds, and every bench that holds either simulates its extracted netlist.
-`make sim BENCH=linearity CORNER=slow` runs any one bench at one corner, and `make signoff` runs
-the whole sign-off of the three configurations, signoff/yarix.toml for the channel,
-signoff/core.toml for the drawn core and signoff/comparator.toml for the drawn comparator, as
-CI does in `.ci/run`.
+`make layout` draws the core, the comparator, the column load and the level shifter into
+build/layout/ (cds_core.gds, cmp_sa.gds, col_load.gds and ls_up.gds), and every bench that holds
+any of them simulates its extracted netlist. `make sim BENCH=linearity CORNER=slow` runs any one
+bench at one corner, and `make signoff` runs the whole sign-off of the five configurations,
+signoff/yarix.toml for the channel and signoff/core.toml, comparator.toml, load.toml and
+shifter.toml for the drawn blocks, as CI does in `.ci/run`. `make layout-png` draws the four
+blocks at one scale into doc/drawn_layout.png.
 
 Longer runs stay outside CI, and their results are in the datasheet and in
 doc/design_review.rst. `make trim-range` runs the whole channel at tt three times with a port
@@ -160,7 +164,7 @@ draws the datasheet's curves from a sign-off run's records.
 |---|---|
 | cells/ | one subcircuit a block, and channel.spice, the whole IP |
 | benches/ | ngspice decks, one a bench, the bench-only photodiode model, and the logic bench and reset test |
-| layout/ | the Magic scripts that draw the core, with its array and OTA, and the comparator |
+| layout/ | the Magic scripts that draw the core strip, with its array, switches and OTA, the comparator, the column load and the level shifter |
 | logic/ | the controller and its d_cosim wrapper |
 | model/ | the real-number model of the channel, its testbench and its typical parameters |
 | flow/ | the controller's OpenROAD flow settings, constraints and script |

@@ -11,9 +11,10 @@ comparator's inputs straight and swapped, so the comparator's own offset cancels
 
 Every analog block uses 5 V devices on VDDA. The controller (logic/ctrl.sv) is synthesisable
 SystemVerilog on VDDL, and 15 level shifters carry its gates to VDDA. The two CDS amplifiers
-are drawn as one core (cds_core) with a common-centroid array of 178 MIM units and the two
-half-step units, and the StrongARM comparator (cmp_sa) is drawn at the 40 um slice pitch. The
-other blocks are schematic netlists with junction areas and estimated wire loads.
+are drawn as one core (cds_core), a strip 40 um wide with a common-centroid array of 178 MIM
+units and the two half-step units, and the StrongARM comparator (cmp_sa), the column load
+(col_load) and the level shifter (ls_up) are drawn at the 40 um slice pitch. The other blocks
+are schematic netlists with junction areas and estimated wire loads.
 
 ## Block diagram
 
@@ -381,16 +382,35 @@ ripple at half their own rate, so 99 kHz stands in for it.
 
 ## Drawn blocks
 
-![Drawn core and comparator, at one scale](drawn_layout.png)
+![Drawn core strip, comparator, column load and level shifter, at one scale](drawn_layout.png)
 
-The core (layout/cds_core.tcl) measures 285.0 um x 217.1 um (61,872 um2). Its capacitor array
-is a 12 x 20 table of the kit's cap_mim_m3_1 units, 5 um x 5 um: 178 units of the two
-amplifiers, the two half-step units (5 um x 2.65 um) mirrored about the centre line, and a ring
-of 60 dummies. Every capacitor of two or more units is point-symmetric about the array's
-centre, and the ports interleave half-row by half-row. The summing nodes run on metal4 between
-vss shields, so no bank, bridge or column line reaches them. The extracted wiring adds 4,788 fF
-(capacitance only). The core passes DRC in the kit's KLayout deck and Magic's full rules and
-matches its schematic in LVS (CI run above).
+The core (layout/cds_core.tcl) is a strip 40.0 um wide and 608.0 um tall (24,319 um2), with
+the capacitor array at the bottom of the figure's strip and the two amplifiers stacked at its
+top. The array is a 62 x 5 table of the kit's cap_mim_m3_1 units, 5 um x 5 um, on a 6.9 um row
+pitch: three columns of the two amplifiers' 178 units and two half-step units (5 um x 2.65 um),
+inside a ring of dummies. Each row holds one port, and the port rows run A B B A along the
+strip, so every group of each port (Cs, Cf, the bridge, each bank bit, the half step) has its
+centroid at the array's centre and both ports fill the three columns alike. Along the strip the
+two ports' rows interleave rather than coincide. Each row's top plates share one metal4 track,
+shielded from the row above by a vss line, that runs to its port's spine on metal5 over the
+dummy column at the strip's edge. The bottom plates run down under their own column on metal2,
+with a vss line between the column lines, the output lines and the two ports' bit lines. Below
+the array each bit's four switches stand in one slot, and the amplifiers' folding sinks and top
+mirror are drawn ABBA with dummies at their ends. The two summing nodes extract to 350.9 fF and
+351.2 fF of wiring each, and the core's extracted wiring adds 5,462 fF in all (capacitance
+only). The core passes DRC in the kit's KLayout deck and Magic's full rules and matches its
+schematic in LVS (CI run above). core_settling on the extracted strip is 0.70, 0.73 and 0.67 us
+at tt, slow and fast, against 0.69, 0.75 and 0.65 us for the first release's core.
+
+The column load (layout/col_load.tcl) is one port's cascoded sink, 20.0 um x 5.0 um, so two
+copies side by side fill the slice. Each device is drawn as four 2 um fingers, which copy the
+bias generator's 2 um device. Its sink current moves by at most 0.151%, 0.154% and 0.150% at tt,
+slow and fast as the column falls from 2.5 V to 0.9 V (signoff/load.toml, limit 1%). The level
+shifter (layout/ls_up.tcl) is 20.0 um x 7.3 um. Seven copies, two side by side in four rows with
+every second row upside down, take 40 um x 29.2 um. Its delay into the two bank switch gates
+that each output drives, with 87.5 fF of wire (350 um of metal3), is 1.91, 2.35 and 1.69 ns at
+tt, slow and fast (signoff/shifter.toml, limit 10 ns). Both pass DRC, LVS and extraction in the
+same CI run, and the channel's benches simulate them extracted.
 
 The comparator (layout/cmp_sa.tcl) measures 40.0 um x 41.9 um (1,676 um2) at the slice pitch.
 Its input pair is a common-centroid quad of 4 um x 4 um halves between four dummies, and the
@@ -409,9 +429,9 @@ The offsets below are from the CI run above.
 
 ## Known limits
 
-- The CDS core and the comparator are drawn. The pixels, column loads, bias, VPIXEL select,
-  comparator input and level shifters are schematic netlists with junction areas and estimated
-  wire loads.
+- The CDS core, the comparator, the column load and the level shifter are drawn. The pixels,
+  bias, VPIXEL select and comparator input are schematic netlists with junction areas and
+  estimated wire loads.
 - model_agreement misses at fast by 0.06 points (1.06% against 1%), in the early sample 240 ns
   after TX falls. The model's FD tail, fitted from a dark and a half-scale read, decays faster
   than a full-scale read's, and a time constant three times too long would read 15%. The

@@ -272,3 +272,52 @@ its resistance rose. Each switch device's noise current now follows the square r
 conductance, taken from its overdrive in triode, and the switch alone reads 126 uV. The first run
 was also killed for memory at 8 GB because it kept every node at 1 ns steps, and the deck now
 saves port A's output alone.
+
+
+## Core strip
+
+**Both ports in every row could not be wired in a 40 um strip.** The first plan kept the first
+release's rows, each holding units of both ports. With three unit columns and the 1.34 um
+spacing that the kit keeps between a MiM cap and unrelated metal3, the strip leaves no room
+between columns for top-plate lines, so every top plate must reach its spine through the
+channel between rows. A row whose outer units belong to different ports sends one track left and
+one right across the whole row, and the centre unit then needs a third track that the channel
+cannot take. Each row now holds one port, its three units on one top net, and the port rows run
+A B B A down the strip, so one track a row suffices and every group of each port still has its
+centroid at the centre. The y histograms of the two ports interleave by rows instead of being
+identical.
+
+**The first strip's switches had every gate floating.** LVS found 30 gate nets with one device
+each. The script found a device's gate pad by searching metal1 above its strips, and the search
+box reached the next row's rail, so the gate jumper was drawn between the pad and the rail. The
+search now ends a little above the device's own width.
+
+**The half-step units' top plates were open.** The rise from each unit's top plate into its
+channel started 0.7 um below the top of a whole unit's contact, which the shorter half-step unit
+does not reach. The rise now starts at the unit's centre.
+
+**An output label off its line made an extra net.** LVS counted 72 nets against 71, because the
+outb label sat 1 um left of the short metal3 line that it was meant to name. The labels of both
+outputs now sit at their lines' middles.
+
+**The first strip's trim step was 1.7 times too large.** In the first CI run of the strip
+(commit cb2cb8b) every channel run started 0.04% to 0.14% from a match and ended 0.04% to 0.28%
+on the other side, because one code moved the gain by 0.16% instead of about 0.09%. The
+extraction showed 40 fF between each port's summing and bridge spines, which run side by side
+on metal5 over the dummy column for the whole strip, in parallel with the 54 fF bridge
+capacitor. No spacing that the dummy column allows brings that below about 30 fF, so the bridge
+capacitor is now a short unit (5 um x 2 um, about 23 fF) that makes one unit with the spines'
+36.6 fF. The same run also failed the model and logic benches, whose block runs measured the half
+step as large as a whole step.
+
+**Turning the bridge capacitor's top plate to the bridge coupled the other port's bits into a
+summing node.** With its bottom plate on the summing node, every bottom-plate track that ran
+under that unit coupled into the summing node directly, without the bridge's division by about
+70: port A's half-step track gave port B's summing node 1.3 fF, three times the half step's
+own weight. The bridge capacitor keeps its top plate on the summing node and reaches its spine
+on metal5 over its own row, and the unit sits in an outer column with its top plate turned to
+the dummy column.
+
+**Via2 landed inside the MiM caps.** The unit's contact margin was taken from the placed probe
+cell's box in the parent, which is offset from the cell's own origin, so every bottom-plate via
+sat 1 um inside the cap. The margin is now read from the cell's own box and fixed box.
