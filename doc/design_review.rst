@@ -461,14 +461,14 @@ the bench.
        and its input pair ABBAABBA. layout/cds_array.tcl reads as a placement
        table, a track table and a switch-slot table with straight wires.
      - signoff/core.toml in CI: DRC, LVS, extraction and core_settling on the
-       extracted strip (0.70, 0.73 and 0.67 us). The active MIM plates cover
-       4,477 um2 of the strip's 24,319 um2 (18.4%), 31.8% with the dummy
+       extracted strip (0.69, 0.72 and 0.66 us). The active MIM plates cover
+       4,447 um2 of the strip's 24,399 um2 (18.2%), 31.5% with the dummy
        ring.
    * - E5
      - The core did not fit 40 um x 550 um at the first release's pitches.
      - The core budget is 40 um x 750 um. The strip holds the array in three
        unit columns on a 6.9 um row pitch, with both amplifiers above it.
-     - The drawn strip is 40.0 um x 608.0 um (signoff/core.toml in CI).
+     - The drawn strip is 40.0 um x 610.0 um (signoff/core.toml in CI).
    * - E1, E2, E3
      - Bias sent along the line as voltages, one VPIXEL switch pair at the
        line's end, and bias lines charging the whole line at start-up.

@@ -11,8 +11,8 @@ comparator's inputs straight and swapped, so the comparator's own offset cancels
 
 Every analog block uses 5 V devices on VDDA. The controller (logic/ctrl.sv) is synthesisable
 SystemVerilog on VDDL, and 15 level shifters carry its gates to VDDA. The two CDS amplifiers
-are drawn as one core (cds_core), a strip 40 um wide with a common-centroid array of 178 MIM
-units and the two half-step units, and the StrongARM comparator (cmp_sa), the column load
+are drawn as one core (cds_core), a strip 40 um wide with a common-centroid array of 176 MIM
+units, two short bridge units and two half-step units, and the StrongARM comparator (cmp_sa), the column load
 (col_load) and the level shifter (ls_up) are drawn at the 40 um slice pitch. The other blocks
 are schematic netlists with junction areas and estimated wire loads.
 
@@ -384,23 +384,27 @@ ripple at half their own rate, so 99 kHz stands in for it.
 
 ![Drawn core strip, comparator, column load and level shifter, at one scale](drawn_layout.png)
 
-The core (layout/cds_core.tcl) is a strip 40.0 um wide and 608.0 um tall (24,319 um2), with
+The core (layout/cds_core.tcl) is a strip 40.0 um wide and 610.0 um tall (24,399 um2), with
 the capacitor array at the bottom of the figure's strip and the two amplifiers stacked at its
-top. The array is a 62 x 5 table of the kit's cap_mim_m3_1 units, 5 um x 5 um, on a 6.9 um row
-pitch: three columns of the two amplifiers' 178 units and two half-step units (5 um x 2.65 um),
-inside a ring of dummies. Each row holds one port, and the port rows run A B B A along the
-strip, so every group of each port (Cs, Cf, the bridge, each bank bit, the half step) has its
-centroid at the array's centre and both ports fill the three columns alike. Along the strip the
-two ports' rows interleave rather than coincide. Each row's top plates share one metal4 track,
-shielded from the row above by a vss line, that runs to its port's spine on metal5 over the
-dummy column at the strip's edge. The bottom plates run down under their own column on metal2,
-with a vss line between the column lines, the output lines and the two ports' bit lines. Below
-the array each bit's four switches stand in one slot, and the amplifiers' folding sinks and top
-mirror are drawn ABBA with dummies at their ends. The two summing nodes extract to 350.9 fF and
-351.2 fF of wiring each, and the core's extracted wiring adds 5,462 fF in all (capacitance
-only). The core passes DRC in the kit's KLayout deck and Magic's full rules and matches its
-schematic in LVS (CI run above). core_settling on the extracted strip is 0.70, 0.73 and 0.67 us
-at tt, slow and fast, against 0.69, 0.75 and 0.65 us for the first release's core.
+top, port A's upside down above port B's so that both face the channel between them. The array
+is a 62 x 5 table of the kit's cap_mim_m3_1 units, 5 um x 5 um, on a 6.9 um row pitch: three
+columns of the two amplifiers' units and the two half-step units (5 um x 2.65 um), inside a ring
+of dummies. Each row holds one port, and the port rows run A B B A along the strip, so every
+group of each port (Cs, Cf, the bridge, each bank bit, the half step) has its centroid at the
+array's centre and both ports fill the three columns alike. Along the strip the two ports' rows
+interleave rather than coincide. Each row's top plates share one metal4 track, shielded from
+the row above by a vss line, that runs to its port's spine on metal5 over the dummy column at
+the strip's edge: the bridge spine outside, the summing spine inside. The two spines of a port
+run side by side and add about 36.6 fF between the summing node and the bridge, so the bridge
+capacitor is a short unit (5 um x 2 um) and the two together make about one unit. The bottom
+plates run down under their own column on metal2, with a vss line between the column lines, the
+output lines and the two ports' bit lines. Below the array each bit's four switches stand in
+one slot, and the amplifiers' folding sinks and top mirror are drawn ABBA with dummies at their
+ends. The two summing nodes extract to 292.6 fF and 293.7 fF of wiring, and the core's
+extracted wiring adds 5,476 fF in all (capacitance only). The core passes DRC in the kit's
+KLayout deck and Magic's full rules and matches its schematic in LVS (CI run above).
+core_settling on the extracted strip is 0.69, 0.72 and 0.66 us at tt, slow and fast, against
+0.69, 0.75 and 0.65 us for the first release's core.
 
 The column load (layout/col_load.tcl) is one port's cascoded sink, 20.0 um x 5.0 um, so two
 copies side by side fill the slice. Each device is drawn as four 2 um fingers, which copy the

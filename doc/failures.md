@@ -321,3 +321,14 @@ the dummy column.
 **Via2 landed inside the MiM caps.** The unit's contact margin was taken from the placed probe
 cell's box in the parent, which is offset from the cell's own origin, so every bottom-plate via
 sat 1 um inside the cap. The margin is now read from the cell's own box and fixed box.
+
+**On the strip the trim ends past the match.** With the bridge coupling repaired, the channel
+at tt (`signoff sim signoff/yarix.toml channel --corner tt` on the strip of commit abc03da)
+starts 0.021% to 0.173% below a match and ends 0.028% to 0.100% above it, so the search settles
+one to two codes above the code at which the reads match. The calibration therefore sees port A
+about 0.1% further below port B than a read does. The first release ended every run within
+0.042%. The cause is not found. The extraction shows couplings from one port's bank lines to the
+other port's summing node (port B's bit 5 to port A's summing node 1.5 fF, port A's bit 5 to
+port B's 0.7 fF). They reach the summing node directly, while a bank unit reaches it only
+through the bridge's division by about 70, and they are the first thing to remove. trim_mismatch stays met (at most 0.5%).
+
