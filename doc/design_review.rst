@@ -469,6 +469,12 @@ the bench.
      - The core budget is 40 um x 750 um. The strip holds the array in three
        unit columns on a 6.9 um row pitch, with both amplifiers above it.
      - The drawn strip is 40.0 um x 610.0 um (signoff/core.toml in CI).
+   * - E6
+     - The README and datasheet gave the first release's trim bound and model
+       agreement for the strip.
+     - Misleads users
+     - The strip's figures and the residual's causes
+     - README, datasheet and doc/failures.md
    * - E1, E2, E3
      - Bias sent along the line as voltages, one VPIXEL switch pair at the
        line's end, and bias lines charging the whole line at start-up.

@@ -39,21 +39,22 @@ straight and the other with them swapped, each at its own trial code. The straig
 settles where the step difference equals minus the comparator offset and the swapped one where
 it equals plus the offset, so the mean of the two codes is the match with the offset removed.
 Both registers floor their crossings, so the controller loads their sum plus one in half steps:
-bits 6 to 1 of that sum drive the bank and bit 0 a half-step element on port A's bridge, which
-leaves at most half a step (about 0.045%) in a noise-free search. The last decision of each
-register is a majority of three comparisons, and CLIP is raised when either register ends at
-code 0 or 63.
+bits 6 to 1 of that sum drive the bank and bit 0 a half-step element on port A's bridge. The
+last decision of each register is a majority of three comparisons, and CLIP is raised when
+either register ends at code 0 or 63.
 
 ## Results
 
-Every figure below is from `.ci/run` on commit 3c9d59a, in a fresh clone with an empty HOME,
-which ended SIGNOFF PASS for signoff/comparator.toml and signoff/core.toml and SIGNOFF OPEN for
-signoff/yarix.toml, whose one unmet row is model_agreement at fast (below and in
-signoff/pending). The CDS core and the comparator are drawn and extracted in every bench that
-holds them. The other blocks are schematic netlists with junction areas and estimated wire
-loads, which is why the sign-off labels the channel's rows "on the schematic". The stability
-bench runs ota_fc and cds_net as schematics, with the extracted wiring of the summing node and
-the output as loads, because its probe must sit between the two cells.
+The rows trim_mismatch and model_agreement are from `.ci/run` on commit ea1776b, on the 40 um
+core strip that ships, with the comparator, the column load and the level shifter drawn as well.
+That run ended SIGNOFF PASS for the comparator, core, load and shifter configurations and SIGNOFF
+OPEN for signoff/yarix.toml, whose unmet row is model_agreement at every corner (below and in
+signoff/pending). The other rows are from `.ci/run` on commit 3c9d59a, on the first release's
+core, with the core and the comparator drawn. Both runs were made in a fresh clone with an empty
+HOME. The pixels, bias, VPIXEL select and comparator input are schematic netlists with junction
+areas and estimated wire loads, which is why the sign-off labels the channel's rows "on the
+schematic". The stability bench runs ota_fc and cds_net as schematics, with the extracted wiring
+of the summing node and the output as loads, because its probe must sit between the two cells.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -64,27 +65,32 @@ the output as loads, because its probe must sit between the two cells.
 | core_settling, core alone (us) | at most 2 | 0.69 | 0.75 | 0.65 | extracted core, core (signoff/core.toml) |
 | comparator_offset, worst of 20 samples (mV) | at most 7.5 | 4.02 | 3.86 | 5.07 | extracted comparator, comparator (signoff/comparator.toml) |
 | stability, phase margin (deg) | at least 60 | 86.2 | 88.4 | 85.0 | schematic OTA and network with extracted wiring, stability |
-| trim_mismatch, worst of 5 mismatch samples (%) | at most 0.5 | 0.037 | 0.041 | 0.031 | extracted core and comparator, channel |
+| trim_mismatch, worst of 18 runs on the strip (%) | at most 0.5 | 0.116 | | | extracted strip, comparator, load and shifter, channel |
 | read_typical and read_corners, track_err_pct (% FS) | at most 3 | 0.83 | 0.99 | 0.69 | extracted core and comparator, channel |
 | power of the pair (uW) | at most 400 | 236 | | | extracted core and comparator, channel |
 | dynamic_range (dB) | at least 60 | 68.9 | 70.0 | 67.4 | model, model |
-| model_agreement, worst of four comparisons (%) | at most 1 | 0.55 | 0.62 | 1.06, unmet | model against extracted core and comparator, model |
+| model_agreement, worst of four comparisons (%) | at most 1 | 5.38, unmet | 4.74, unmet | 6.16, unmet | model against the extracted strip and comparator, model |
 | ripple_rejection at 1 kHz (dB) | at least 60 (stretch) | 104.0 | 105.4 | 102.2 | model, model |
 | logic_bench failures of 29 cases, reset unknown bits | 0, at least 8 cases, 0 | 0, 29, 0 | | | RTL in Icarus around the model, logic |
 | flow_routed violations, slack slow and fast (ns) | 0, at least 0 | 0 | 0.150 | 0.274 | stock OpenROAD flow on sky130hd, flow |
 
-Every one of the 18 channel runs (three nominal and 15 mismatch samples) ends within 0.042% of a
-match after trim, from as much as 0.113% before. Three samples start closer to a match than
-half a step and end up to 0.031% from it on the other side.
+On the strip the 18 channel runs (three nominal and 15 mismatch samples) end 0.028% to 0.116%
+from a match, 13 of them over 0.05%, so the search settles one to two codes past the match.
+The design review of the core strip traces this to two causes (its findings F1 and F3). CRST
+falls one clock after AZ, while the two ports still settle from the autozero release, each
+differently, so the comparator sees a drift of port B over port A in the cycle without the step
+that SWAP does not reverse, and the search takes it for a gain difference. The array's dummy
+ring and a metal2 shield net extract with no connection to vss, and through them each bit that
+port A switches also moves port B's gain. The residual stays in signoff/pending
+(slice:trim_residual).
 
 model_agreement is the worst of four comparisons of the model with transistor reads: the
 full-scale difference at codes 0 and 63 and at the search's code and half step, and the share of
-it reached 240 ns (about three time constants) after TX falls. The full-scale comparisons agree
-within 0.51% at every corner. At fast the early sample leaves 1.06%, because the FD tail that
-the model takes from dark and half-scale reads decays faster than a full-scale read's. Three
-attempts are recorded in doc/failures.md, and the row stays in signoff/pending with that
-figure. A trim step ten times too large gives 25% and a settling time constant three times too
-long 15 to 16% at every corner, so both slips fail the comparison.
+it reached 240 ns (about three time constants) after TX falls. On the strip it is unmet at every
+corner, because the model's parameters are not reworked for the strip, whose floating dummy ring
+and shield nets also move each port's gain and trim step. You should not take the model's
+dynamic range and ripple figures as within 1% of the strip's transistors. The row stays in
+signoff/pending.
 
 While RST is low FD floats, and VPIXEL reaches each port only through the source follower,
 mostly over its gate-drain overlap onto FD, with a transfer of about 0.24. The trim matches the
@@ -103,18 +109,21 @@ estimate and its transient check.
 
 | drawn block | size | area (um2) | extracted wiring (fF) | configuration |
 |---|---|---|---|---|
-| cds_core, both CDS amplifiers and their array | 285.0 um x 217.1 um | 61,872 | 4,788 | signoff/core.toml |
+| cds_core, both CDS amplifiers and their array, a strip at the 40 um slice pitch | 40.0 um x 610.0 um | 24,399 | 5,476 | signoff/core.toml |
 | cmp_sa, StrongARM comparator at the 40 um slice pitch | 40.0 um x 41.9 um | 1,676 | 107 | signoff/comparator.toml |
+| col_load, one port's cascoded sink, two to the slice | 20.0 um x 5.0 um | 100 | | signoff/load.toml |
+| ls_up, one level shifter, seven in 40 um x 29.2 um | 20.0 um x 7.3 um | 146 | | signoff/shifter.toml |
 
 Each passes DRC in the kit's KLayout deck and Magic's full rules and matches its schematic in
-LVS. The wiring is capacitance only. The column load and the level shifter are not drawn yet,
-and their locked rows are pending.
+LVS. The wiring is capacitance only.
 
-Four planted faults are in the configurations: a column-load cascode gate tied to the column
-line (linear_range, caught), a Cf unit of port A drawn onto port B's summing node (LVS of the
-core, caught), the swapped register's decision left uninverted (logic_bench, caught), and a
-4-unit feedback array drawn and netlisted together (model_agreement). The last is pending,
-because its row already misses at fast without it.
+Five planted faults are in the configurations. A reference NMOS of every trim switch on the
+bit's true gate (LVS of the core), a metal3 strap from the column load's cascode gate to its sink
+gate (LVS of the load) and the swapped register's decision left uninverted (logic_bench) are
+caught. A column-load cascode gate tied to the column line (linear_range) is pending, because it
+patches the load's schematic while every bench simulates the drawn load. A 4-unit feedback array
+drawn and netlisted together (model_agreement) is pending, because its row already misses at
+every corner without it.
 
 That run of `.ci/run` took 900 s on 8 cores. The channel configuration took 11 minutes of it, a
 model bench run about 80 s a corner and the logic bench, with its own block runs, about 60 s.

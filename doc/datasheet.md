@@ -51,7 +51,7 @@ own pins (clock, reset and its status outputs) are those of the module `ctrl`.
 | outa, outb | output | 0.8 V (dark) to 2.2 V (full scale) | port outputs, for a next stage of 1 pF each |
 | rst, tx, sel, az, crst, vpsel, swap, cmpclk | input | VDDL CMOS | pixel, CDS and comparator gates from the controller |
 | trima5 to trima0 | input | VDDL CMOS | port A's trim code, most significant bit first; port B is fixed at code 32 |
-| trimah | input | VDDL CMOS | port A's half step, which adds half a trim step; port B's is off |
+| trimah | input | VDDL CMOS | port A's half-step element; port B's is off |
 | cmp | output | VDDL CMOS | comparator decision, valid while CMPCLK is high |
 | clk | input (ctrl) | VDDL CMOS, 10 MHz | controller clock |
 | rst_n | input (ctrl) | VDDL CMOS, active low | controller reset; the start-up trim runs after its release |
@@ -126,12 +126,15 @@ code that is loaded gives the bank's full reach without cancelling the offset.
 
 ## Performance
 
-The figures in the table below and in the model and logic tables come from `.ci/run` on
-commit 3c9d59a in a fresh clone, which ended SIGNOFF PASS for signoff/comparator.toml and
-signoff/core.toml and SIGNOFF OPEN for signoff/yarix.toml, with model_agreement at fast as its
-one unmet row. The source column says what was simulated. "Extracted" means the drawn core's
-and comparator's extracted netlists with the other blocks as schematics, which the sign-off
-labels "on the schematic" because those blocks have no layout.
+The rows trim_mismatch and model_agreement and the table of channel runs below come from
+`.ci/run` on commit ea1776b in a fresh clone, on the 40 um core strip that ships, with the
+comparator, the column load and the level shifter drawn and extracted. That run ended SIGNOFF
+PASS for the comparator, core, load and shifter configurations and SIGNOFF OPEN for
+signoff/yarix.toml, with model_agreement unmet at every corner. The other rows, and the model
+and logic tables, come from `.ci/run` on commit 3c9d59a, on the first release's core with the
+core and the comparator drawn. The source column says what was simulated. The pixels, bias,
+VPIXEL select and comparator input are schematics, which is why the sign-off labels the
+channel's rows "on the schematic".
 
 | row | limit | tt | slow | fast | source and bench |
 |---|---|---|---|---|---|
@@ -143,20 +146,22 @@ labels "on the schematic" because those blocks have no layout.
 | core_settling, core alone (us) | at most 2 | 0.69 | 0.75 | 0.65 | extracted core, core (signoff/core.toml) |
 | comparator_offset, worst of 20 samples (mV) | at most 7.5 | 4.02 | 3.86 | 5.07 | extracted comparator, comparator (signoff/comparator.toml) |
 | stability, phase margin (deg) | at least 60 | 86.2 | 88.4 | 85.0 | schematic OTA and network with the extracted wiring as loads, stability |
-| trim_mismatch, worst of 5 mismatch samples (%) | at most 0.5 | 0.037 | 0.041 | 0.031 | extracted core and comparator, whole channel with the controller, channel |
+| trim_mismatch, worst of 18 runs on the strip (%) | at most 0.5 | 0.116 | | | extracted strip, comparator, load and shifter, whole channel with the controller, channel |
 | read_typical, read_corners, track_err_pct (% FS) | at most 3 | 0.83 | 0.99 | 0.69 | extracted core and comparator, channel |
 | power of the pair (uW) | at most 400 at tt | 236 | | | extracted core and comparator, channel |
 | dynamic_range (dB) | at least 60 | 68.9 | 70.0 | 67.4 | model, from the model bench's block runs at each corner |
-| model_agreement, worst of four comparisons (%) | at most 1 | 0.55 | 0.62 | 1.06, unmet | model against transistor reads on the extracted core and comparator, model |
+| model_agreement, worst of four comparisons (%) | at most 1 | 5.38, unmet | 4.74, unmet | 6.16, unmet | model against transistor reads on the extracted strip and comparator, model |
 | ripple_rejection at 1 kHz (dB) | at least 60 (stretch) | 104.0 | 105.4 | 102.2 | model at the worst measured hold difference, model |
 | logic_bench failures, cases | 0, at least 8 | 0 of 29 | | | RTL in Icarus around the model at its own tt block runs, logic |
 | logic_reset, unknown output and state bits | 0 | 0 | | | RTL in Icarus, logic |
 | flow_routed, violations | 0 | 0 | | | stock OpenROAD flow on sky130hd, flow |
 | flow_slack_slow, flow_slack_fast (ns) | at least 0 | | 0.150 | 0.274 | OpenSTA on the routed controller, one corner's Liberty at a time, 5% derate, flow |
 
-The channel bench's 18 runs (three nominal, and five fixed-seed mismatch samples at each corner)
-all end within 0.042% of a match, with the mismatch before and after trim printed with its sign
-(mismatch_before_signed_pct, mismatch_after_signed_pct).
+On the strip the channel bench's 18 runs (three nominal, and five fixed-seed mismatch samples
+at each corner) end 0.028% to 0.116% from a match, 13 of them over 0.05%. The causes are under
+Known limits. The table below gives the first release's core in the CI run on commit 3c9d59a,
+where every run ended within 0.042%, with the mismatch before and after trim printed with its
+sign (mismatch_before_signed_pct, mismatch_after_signed_pct).
 
 | run | before (%) | after (%) | code and half step | run | before (%) | after (%) | code and half step |
 |---|---|---|---|---|---|---|---|
@@ -170,8 +175,9 @@ all end within 0.042% of a match, with the mismatch before and after trim printe
 | slow sample 1 | -0.015 | -0.015 | 32 | fast sample 4 | -0.036 | +0.009 | 32 and half |
 | slow sample 2 | +0.113 | +0.019 | 31 | fast sample 5 | +0.017 | -0.031 | 31 and half |
 
-A run that starts within half a step of a code stays at that code or moves by the half step,
-so it can end a little further from the match than it started, as the samples 5 do.
+On that core a run that started within half a step of a code stayed at that code or moved by
+the half step, so it could end a little further from the match than it started, as the
+samples 5 did.
 
 The worst slack at both corners is a hold (removal) figure. The setup slack at the 20 ns
 period is 13.06 ns at the slow Liberty and 15.01 ns at the fast one.
@@ -183,7 +189,7 @@ codes 0, 32 and 63 and at code 32 with port A's half step, a full-scale column s
 a half-scale read for the transfer's excess and the column's fall, .noise of the pair in hold,
 VPIXEL's transfer with RST high and in hold, and the comparator's input network at each corner,
 and writes these parameters for the model. The two ports come out alike, so one column is given
-where they agree. The figures are from the CI run above.
+where they agree. The figures are from the CI run on commit 3c9d59a, on the first release's core.
 
 | parameter | tt | slow | fast |
 |---|---|---|---|
@@ -366,7 +372,8 @@ autozero release of each port.
 ![Trim search](curve_trim.png)
 
 The start-up search in the whole channel at tt, from the channel bench's nominal run in the
-CI run above, on the extracted core and comparator. Port A's trial code alternates between the
+CI run on commit 3c9d59a, on the first release's extracted core and comparator, not on the
+strip. Port A's trial code alternates between the
 straight and the swapped register. With identical ports the match lies at about code 32, the
 drawn comparator's small offset sends the straight register to 32 and the swapped one to 31,
 and the controller loads code 32 with the half step off.
@@ -402,7 +409,7 @@ output lines and the two ports' bit lines. Below the array each bit's four switc
 one slot, and the amplifiers' folding sinks and top mirror are drawn ABBA with dummies at their
 ends. The two summing nodes extract to 292.6 fF and 293.7 fF of wiring, and the core's
 extracted wiring adds 5,476 fF in all (capacitance only). The core passes DRC in the kit's
-KLayout deck and Magic's full rules and matches its schematic in LVS (CI run above).
+KLayout deck and Magic's full rules and matches its schematic in LVS (CI run on commit ea1776b).
 core_settling on the extracted strip is 0.69, 0.72 and 0.66 us at tt, slow and fast, against
 0.69, 0.75 and 0.65 us for the first release's core.
 
@@ -423,7 +430,7 @@ vss, vdda and vddl rails run the full width on metal1, so copies abut left to ri
 inn and clk enter on metal3 at the bottom edge while cmp leaves at the top. The comparator has
 its own sign-off (signoff/comparator.toml), which runs the offset bench on the extracted cell,
 and the channel and model benches simulate it extracted too. Its extracted wiring adds 107 fF.
-The offsets below are from the CI run above.
+The offsets below are from the CI run on commit 3c9d59a.
 
 | Corner | Worst offset | rms over 20 samples | Signed range |
 |---|---|---|---|
@@ -436,23 +443,32 @@ The offsets below are from the CI run above.
 - The CDS core, the comparator, the column load and the level shifter are drawn. The pixels,
   bias, VPIXEL select and comparator input are schematic netlists with junction areas and
   estimated wire loads.
-- model_agreement misses at fast by 0.06 points (1.06% against 1%), in the early sample 240 ns
-  after TX falls. The model's FD tail, fitted from a dark and a half-scale read, decays faster
-  than a full-scale read's, and a time constant three times too long would read 15%. The
-  full-scale comparisons agree within 0.51% at every corner. The row is pending
+- model_agreement misses at every corner on the strip (5.38%, 4.74% and 6.16% at tt, slow and
+  fast against 1%), so the model's dynamic range and ripple figures are not within 1% of the
+  strip's transistors. The model's parameters are not reworked for the strip, whose floating
+  dummy ring and shield nets move each port's gain and trim step. The row is pending
   (signoff/pending, doc/failures.md).
 - ngspice has no periodic noise analysis, and its devices are silent in a transient. The read
   noise is an estimate from .noise, combined by the path each source takes between the
   autozero release and the signal sample (doc/noise_estimate.md). A seeded transient check at
   tt agrees with it within 5% in total, but splits it differently between the autozero switch
   and the OTA.
-- A noise-free search leaves the loaded code within the larger of the half step and the step
-  less the half step of the match, about 0.048% on the transistors. A comparator offset narrows
-  the search's span, 31 codes less the effective offset on either side (about 0.35% either way
-  at 15 mV), and a mismatch beyond it raises CLIP.
-- The model takes its trim and half steps from the core's column step, which gives a half step
-  of 0.052% at tt. The channel's own calibration cycles show about 0.048%, so the model's worst
-  trim residue (0.051% in the logic bench's typical case) is larger than the transistors'.
+- On the strip the search settles one to two codes past the match (0.028% to 0.116% in the
+  18 CI runs), nearly always with port A's gain high. The design review of the core strip
+  (findings F1, F3 and F6) gives two causes. CRST falls one clock after AZ, while the two ports
+  still settle from the autozero release, each differently, so in the cycle without the step
+  the comparator sees a drift of port B over port A that SWAP does not reverse, and the search
+  takes it for a gain difference. The array's dummy ring and a metal2 shield net extract with no
+  connection to vss, and through them each bit that port A switches also raises port B's gain
+  (port A's bit 5 moves it by about 1.6%), so on the ratio that the search nulls a code weighs
+  about 0.084% and the half step about 0.36 of a code. The residual is pending
+  (signoff/pending, doc/failures.md).
+- A comparator offset narrows the search's span, 31 codes less the effective offset on either
+  side (about 0.35% either way at 15 mV), and a mismatch beyond it raises CLIP.
+- The model takes its trim and half steps from port A's output alone. On the strip port A's
+  code also moves port B's step, so the model's steps (0.131% a code and a half step of 0.86
+  code at tt, in the design review of the core strip, finding F6) are larger than those of the
+  ratio that the search nulls, and the logic bench judges the search on them.
 - The drawn comparator's offset is 1.75 mV to 2.10 mV rms over 20 fixed-seed samples at the
   three corners, against a target of 2.5 mV, so the margin is thin.
 - The kit's mismatch varies the devices' thresholds and not their overlap capacitances, so the
