@@ -45,16 +45,17 @@ either register ends at code 0 or 63.
 
 ## Results
 
-The rows trim_mismatch and model_agreement are from `.ci/run` on commit ea1776b, on the 40 um
+The rows trim_mismatch and model_agreement are from `.ci/run` on commit 8df45c4, on the 40 um
 core strip that ships, with the comparator, the column load and the level shifter drawn as well.
-That run ended SIGNOFF PASS for the comparator, core, load and shifter configurations and SIGNOFF
-OPEN for signoff/yarix.toml, whose unmet row is model_agreement at every corner (below and in
-signoff/pending). The other rows are from `.ci/run` on commit 3c9d59a, on the first release's
-core, with the core and the comparator drawn. Both runs were made in a fresh clone with an empty
-HOME. The pixels, bias, VPIXEL select and comparator input are schematic netlists with junction
-areas and estimated wire loads, which is why the sign-off labels the channel's rows "on the
-schematic". The stability bench runs ota_fc and cds_net as schematics, with the extracted wiring
-of the summing node and the output as loads, because its probe must sit between the two cells.
+That run ended SIGNOFF PASS for the comparator, core, load and shifter configurations and
+SIGNOFF OPEN for signoff/yarix.toml, whose unmet row is model_agreement at every corner (below
+and in signoff/pending). The other rows are from `.ci/run` on commit 3c9d59a, on the first
+release's core, with the core and the comparator drawn. Both runs were made in a fresh clone
+with an empty HOME. The pixels, bias, VPIXEL select and comparator input are schematic netlists
+with junction areas and estimated wire loads, which is why the sign-off labels the channel's
+rows "on the schematic". The stability bench runs ota_fc and cds_net as schematics, with the
+extracted wiring of the summing node and the output as loads, because its probe must sit between
+the two cells.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -65,7 +66,7 @@ of the summing node and the output as loads, because its probe must sit between 
 | core_settling, core alone (us) | at most 2 | 0.69 | 0.75 | 0.65 | extracted core, core (signoff/core.toml) |
 | comparator_offset, worst of 20 samples (mV) | at most 7.5 | 4.02 | 3.86 | 5.07 | extracted comparator, comparator (signoff/comparator.toml) |
 | stability, phase margin (deg) | at least 60 | 86.2 | 88.4 | 85.0 | schematic OTA and network with extracted wiring, stability |
-| trim_mismatch, worst of 18 runs on the strip (%) | at most 0.5 | 0.116 | | | extracted strip, comparator, load and shifter, channel |
+| trim_mismatch, worst of 5 mismatch samples (%) | at most 0.5 | 0.100 | 0.075 | 0.116 | extracted strip, comparator, load and shifter, channel |
 | read_typical and read_corners, track_err_pct (% FS) | at most 3 | 0.83 | 0.99 | 0.69 | extracted core and comparator, channel |
 | power of the pair (uW) | at most 400 | 236 | | | extracted core and comparator, channel |
 | dynamic_range (dB) | at least 60 | 68.9 | 70.0 | 67.4 | model, model |
@@ -75,14 +76,14 @@ of the summing node and the output as loads, because its probe must sit between 
 | flow_routed violations, slack slow and fast (ns) | 0, at least 0 | 0 | 0.150 | 0.274 | stock OpenROAD flow on sky130hd, flow |
 
 On the strip the 18 channel runs (three nominal and 15 mismatch samples) end 0.028% to 0.116%
-from a match, 13 of them over 0.05%, so the search settles one to two codes past the match.
-The design review of the core strip traces this to two causes (its findings F1 and F3). CRST
-falls one clock after AZ, while the two ports still settle from the autozero release, each
-differently, so the comparator sees a drift of port B over port A in the cycle without the step
-that SWAP does not reverse, and the search takes it for a gain difference. The array's dummy
-ring and a metal2 shield net extract with no connection to vss, and through them each bit that
-port A switches also moves port B's gain. The residual stays in signoff/pending
-(slice:trim_residual).
+from a match, 13 of them over 0.05%, every one with port A's gain high. The nominal runs end
+0.090% from it at each corner. The design review of the core strip traces this to two causes
+(its findings F1 and F3). CRST falls one clock after AZ, while the two ports still settle from
+the autozero release, each differently, so the comparator sees a drift of port B over port A in
+the cycle without the step that SWAP does not reverse, and the search takes it for a gain
+difference. The array's dummy ring and a metal2 shield net extract with no connection to vss,
+and through them each bit that port A switches also moves port B's gain. The residual stays in
+signoff/pending (slice:trim_residual).
 
 model_agreement is the worst of four comparisons of the model with transistor reads: the
 full-scale difference at codes 0 and 63 and at the search's code and half step, and the share of
@@ -111,19 +112,19 @@ estimate and its transient check.
 |---|---|---|---|---|
 | cds_core, both CDS amplifiers and their array, a strip at the 40 um slice pitch | 40.0 um x 610.0 um | 24,399 | 5,476 | signoff/core.toml |
 | cmp_sa, StrongARM comparator at the 40 um slice pitch | 40.0 um x 41.9 um | 1,676 | 107 | signoff/comparator.toml |
-| col_load, one port's cascoded sink, two to the slice | 20.0 um x 5.0 um | 100 | | signoff/load.toml |
-| ls_up, one level shifter, seven in 40 um x 29.2 um | 20.0 um x 7.3 um | 146 | | signoff/shifter.toml |
+| col_load, one port's cascoded sink, two to the slice | 20.0 um x 5.0 um | 100 | 15 | signoff/load.toml |
+| ls_up, one level shifter, seven in 40 um x 29.2 um | 20.0 um x 7.3 um | 146 | 24 | signoff/shifter.toml |
 
 Each passes DRC in the kit's KLayout deck and Magic's full rules and matches its schematic in
-LVS. The wiring is capacitance only.
+LVS, and the figures are from `.ci/run` on commit 8df45c4. The wiring is capacitance only.
 
 Five planted faults are in the configurations. A reference NMOS of every trim switch on the
-bit's true gate (LVS of the core), a metal3 strap from the column load's cascode gate to its sink
-gate (LVS of the load) and the swapped register's decision left uninverted (logic_bench) are
-caught. A column-load cascode gate tied to the column line (linear_range) is pending, because it
-patches the load's schematic while every bench simulates the drawn load. A 4-unit feedback array
-drawn and netlisted together (model_agreement) is pending, because its row already misses at
-every corner without it.
+bit's true gate (LVS of the core), a metal3 strap from the column load's cascode gate to its
+sink gate (LVS of the load) and the swapped register's decision left uninverted (logic_bench)
+are caught. A column-load cascode gate tied to the column line (linear_range) is pending,
+because it patches the load's schematic while every bench simulates the drawn load. A 4-unit
+feedback array drawn and netlisted together (model_agreement) is pending, because its row
+already misses at every corner without it.
 
 That run of `.ci/run` took 900 s on 8 cores. The channel configuration took 11 minutes of it, a
 model bench run about 80 s a corner and the logic bench, with its own block runs, about 60 s.

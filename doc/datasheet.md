@@ -127,7 +127,7 @@ code that is loaded gives the bank's full reach without cancelling the offset.
 ## Performance
 
 The rows trim_mismatch and model_agreement and the table of channel runs below come from
-`.ci/run` on commit ea1776b in a fresh clone, on the 40 um core strip that ships, with the
+`.ci/run` on commit 8df45c4 in a fresh clone, on the 40 um core strip that ships, with the
 comparator, the column load and the level shifter drawn and extracted. That run ended SIGNOFF
 PASS for the comparator, core, load and shifter configurations and SIGNOFF OPEN for
 signoff/yarix.toml, with model_agreement unmet at every corner. The other rows, and the model
@@ -146,7 +146,7 @@ channel's rows "on the schematic".
 | core_settling, core alone (us) | at most 2 | 0.69 | 0.75 | 0.65 | extracted core, core (signoff/core.toml) |
 | comparator_offset, worst of 20 samples (mV) | at most 7.5 | 4.02 | 3.86 | 5.07 | extracted comparator, comparator (signoff/comparator.toml) |
 | stability, phase margin (deg) | at least 60 | 86.2 | 88.4 | 85.0 | schematic OTA and network with the extracted wiring as loads, stability |
-| trim_mismatch, worst of 18 runs on the strip (%) | at most 0.5 | 0.116 | | | extracted strip, comparator, load and shifter, whole channel with the controller, channel |
+| trim_mismatch, worst of 5 mismatch samples (%) | at most 0.5 | 0.100 | 0.075 | 0.116 | extracted strip, comparator, load and shifter, whole channel with the controller, channel |
 | read_typical, read_corners, track_err_pct (% FS) | at most 3 | 0.83 | 0.99 | 0.69 | extracted core and comparator, channel |
 | power of the pair (uW) | at most 400 at tt | 236 | | | extracted core and comparator, channel |
 | dynamic_range (dB) | at least 60 | 68.9 | 70.0 | 67.4 | model, from the model bench's block runs at each corner |
@@ -157,39 +157,36 @@ channel's rows "on the schematic".
 | flow_routed, violations | 0 | 0 | | | stock OpenROAD flow on sky130hd, flow |
 | flow_slack_slow, flow_slack_fast (ns) | at least 0 | | 0.150 | 0.274 | OpenSTA on the routed controller, one corner's Liberty at a time, 5% derate, flow |
 
-On the strip the channel bench's 18 runs (three nominal, and five fixed-seed mismatch samples
-at each corner) end 0.028% to 0.116% from a match, 13 of them over 0.05%. The causes are under
-Known limits. The table below gives the first release's core in the CI run on commit 3c9d59a,
-where every run ended within 0.042%, with the mismatch before and after trim printed with its
-sign (mismatch_before_signed_pct, mismatch_after_signed_pct).
+On the strip the channel bench's 18 runs (three nominal, and five fixed-seed mismatch samples at
+each corner) end 0.028% to 0.116% from a match, 13 of them over 0.05%. Every run starts with
+port A's gain low and ends with it high, past the match, for the causes under Known limits. The
+table gives the mismatch before and after trim with its sign (mismatch_before_signed_pct,
+mismatch_after_signed_pct) from the CI run on commit 8df45c4.
 
 | run | before (%) | after (%) | code and half step | run | before (%) | after (%) | code and half step |
 |---|---|---|---|---|---|---|---|
-| tt | -0.0001 | -0.0001 | 32 | slow sample 3 | +0.041 | +0.041 | 32 |
-| tt sample 1 | -0.017 | -0.017 | 32 | slow sample 4 | -0.039 | +0.009 | 32 and half |
-| tt sample 2 | +0.112 | +0.018 | 31 | slow sample 5 | +0.020 | -0.025 | 31 and half |
-| tt sample 3 | +0.046 | +0.0003 | 31 and half | fast | -0.0001 | -0.0001 | 32 |
-| tt sample 4 | -0.037 | -0.037 | 32 | fast sample 1 | -0.019 | -0.019 | 32 |
-| tt sample 5 | +0.019 | -0.028 | 31 and half | fast sample 2 | +0.112 | +0.018 | 31 |
-| slow | -0.0001 | -0.0001 | 32 | fast sample 3 | +0.046 | -0.0004 | 31 and half |
-| slow sample 1 | -0.015 | -0.015 | 32 | fast sample 4 | -0.036 | +0.009 | 32 and half |
-| slow sample 2 | +0.113 | +0.019 | 31 | fast sample 5 | +0.017 | -0.031 | 31 and half |
-
-On that core a run that started within half a step of a code stayed at that code or moved by
-the half step, so it could end a little further from the match than it started, as the
-samples 5 did.
+| tt | -0.070 | +0.090 | 34 | slow sample 3 | -0.035 | +0.038 | 33 and half |
+| tt sample 1 | -0.021 | +0.051 | 33 and half | slow sample 4 | -0.077 | +0.075 | 34 |
+| tt sample 2 | -0.087 | +0.100 | 34 and half | slow sample 5 | -0.163 | +0.035 | 35 |
+| tt sample 3 | -0.044 | +0.028 | 33 and half | fast | -0.079 | +0.090 | 34 |
+| tt sample 4 | -0.083 | +0.077 | 34 | fast sample 1 | -0.026 | +0.044 | 33 and half |
+| tt sample 5 | -0.173 | +0.059 | 35 and half | fast sample 2 | -0.096 | +0.098 | 34 and half |
+| slow | -0.063 | +0.090 | 34 | fast sample 3 | -0.053 | +0.116 | 34 |
+| slow sample 1 | -0.017 | +0.029 | 33 | fast sample 4 | -0.089 | +0.106 | 34 and half |
+| slow sample 2 | -0.078 | +0.074 | 34 | fast sample 5 | -0.184 | +0.055 | 35 and half |
 
 The worst slack at both corners is a hold (removal) figure. The setup slack at the 20 ns
 period is 13.06 ns at the slow Liberty and 15.01 ns at the fast one.
 
 ### Model parameters
 
-The model bench (`model`) simulates the pixel with its column load, the extracted core at
-codes 0, 32 and 63 and at code 32 with port A's half step, a full-scale column step, a dark and
-a half-scale read for the transfer's excess and the column's fall, .noise of the pair in hold,
+The model bench (`model`) simulates the pixel with its column load, the extracted core at codes
+0, 32 and 63 and at code 32 with port A's half step, a full-scale column step, a dark and a
+half-scale read for the transfer's excess and the column's fall, .noise of the pair in hold,
 VPIXEL's transfer with RST high and in hold, and the comparator's input network at each corner,
 and writes these parameters for the model. The two ports come out alike, so one column is given
-where they agree. The figures are from the CI run on commit 3c9d59a, on the first release's core.
+where they agree. The figures are from the CI run on commit 3c9d59a, on the first release's
+core.
 
 | parameter | tt | slow | fast |
 |---|---|---|---|
@@ -409,7 +406,7 @@ output lines and the two ports' bit lines. Below the array each bit's four switc
 one slot, and the amplifiers' folding sinks and top mirror are drawn ABBA with dummies at their
 ends. The two summing nodes extract to 292.6 fF and 293.7 fF of wiring, and the core's
 extracted wiring adds 5,476 fF in all (capacitance only). The core passes DRC in the kit's
-KLayout deck and Magic's full rules and matches its schematic in LVS (CI run on commit ea1776b).
+KLayout deck and Magic's full rules and matches its schematic in LVS (CI run on commit 8df45c4).
 core_settling on the extracted strip is 0.69, 0.72 and 0.66 us at tt, slow and fast, against
 0.69, 0.75 and 0.65 us for the first release's core.
 
@@ -453,8 +450,8 @@ The offsets below are from the CI run on commit 3c9d59a.
   autozero release and the signal sample (doc/noise_estimate.md). A seeded transient check at
   tt agrees with it within 5% in total, but splits it differently between the autozero switch
   and the OTA.
-- On the strip the search settles one to two codes past the match (0.028% to 0.116% in the
-  18 CI runs), nearly always with port A's gain high. The design review of the core strip
+- On the strip the search ends past the match, 0.028% to 0.116% in the 18 runs of the CI run
+  on commit 8df45c4, every one with port A's gain high. The design review of the core strip
   (findings F1, F3 and F6) gives two causes. CRST falls one clock after AZ, while the two ports
   still settle from the autozero release, each differently, so in the cycle without the step
   the comparator sees a drift of port B over port A that SWAP does not reverse, and the search

@@ -322,22 +322,24 @@ the dummy column.
 cell's box in the parent, which is offset from the cell's own origin, so every bottom-plate via
 sat 1 um inside the cap. The margin is now read from the cell's own box and fixed box.
 
-**On the strip the trim ends past the match.** With the bridge coupling repaired, the channel
-at tt (`signoff sim signoff/yarix.toml channel --corner tt` on the strip of commit abc03da)
-starts 0.021% to 0.173% below a match and ends 0.028% to 0.100% above it, so the search settles
-one to two codes above the code at which the reads match. The calibration therefore sees port A
-about 0.1% further below port B than a read does. The first release ended every run within
-0.042%, and the README and datasheet carried that figure, a half-step bound of about 0.045%
-(0.048% on the transistors) and the first release's model agreement after the strip had
-replaced that core. The design review of the core strip (findings F1, F3 and F6) gives two
-causes. CRST falls one clock after AZ (ticks 10 and 11 of a calibration cycle in
-logic/ctrl.sv), while the two ports still settle from the autozero release, each differently,
-so in the cycle without the step the comparator sees a drift of port B over port A that SWAP
-does not reverse, and the search nulls gain plus drift. The array's dummy ring and a metal2
-shield net extract with no connection to vss, and through them each bit that port A switches
-also raises port B's gain (bit 5 by about 1.6%). The couplings from one port's bank lines to the
-other port's summing node (port B's bit 5 to port A's 1.5 fF, port A's bit 5 to port B's
-0.7 fF) are smaller. The review's fixes are to tie the ring and the shields to vss, to mirror
-port B's autozero gate lines as port A's and to let CRST fall about three clocks after AZ. None
-is made yet, and trim_mismatch stays met (at most 0.5%).
-
+**On the strip the trim ends past the match.** With the bridge coupling repaired, the channel at
+tt (`signoff sim signoff/yarix.toml channel --corner tt` on the strip of commit abc03da) starts
+0.021% to 0.173% below a match and ends 0.028% to 0.100% above it, so the search settles one to
+two codes above the code at which the reads match. The calibration therefore sees port A about
+0.1% further below port B than a read does. In the CI run on commit 8df45c4 every one of the 18
+channel runs ends 0.028% to 0.116% past the match with port A's gain high. The first release
+ended every run within 0.042%, and the README and datasheet carried that figure, a half-step
+bound of about 0.045% (0.048% on the transistors) and the first release's model agreement after
+the strip had replaced that core. The design review of the core strip (findings F1, F3 and F6)
+gives two causes. CRST falls one clock after AZ (ticks 10 and 11 of a calibration cycle in
+logic/ctrl.sv), while the two ports still settle from the autozero release, each differently, so
+in the cycle without the step the comparator sees a drift of port B over port A that SWAP does
+not reverse, and the search nulls gain plus drift. The array's dummy ring and a metal2 shield
+net extract with no connection to vss (in the CI run on commit 8df45c4 the 130 dummy units share
+one net with no other device, and the metal2 shield net is held only by a 1e15 ohm resistor to
+ground), and through them each bit that port A switches also raises port B's gain (bit 5 by
+about 1.6%). The direct couplings from one port's bank lines to the other port's summing node
+(port B's bit 5 to port A's 1.5 fF, port A's bit 5 to port B's 0.7 fF), which were suspected
+first, have not been measured apart from these. The review's fixes are to tie the ring and the
+shields to vss, to mirror port B's autozero gate lines as port A's and to let CRST fall about
+three clocks after AZ. None is made yet, and trim_mismatch stays met (at most 0.5%).
