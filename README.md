@@ -77,13 +77,9 @@ the two cells.
 
 On the strip the 18 channel runs (three nominal and 15 mismatch samples) end 0.028% to 0.116%
 from a match, 13 of them over 0.05%, every one with port A's gain high. The nominal runs end
-0.090% from it at each corner. The design review of the core strip traces this to two causes
-(its findings F1 and F3). CRST falls one clock after AZ, while the two ports still settle from
-the autozero release, each differently, so the comparator sees a drift of port B over port A in
-the cycle without the step that SWAP does not reverse, and the search takes it for a gain
-difference. The array's dummy ring and a metal2 shield net extract with no connection to vss,
-and through them each bit that port A switches also moves port B's gain. The residual stays in
-signoff/pending (slice:trim_residual).
+0.090% from it at each corner. The datasheet's known limits give the two causes, the autozero
+release still settling when CRST falls and the floating dummy ring and shield nets, and the
+residual stays in signoff/pending (slice:trim_residual).
 
 model_agreement is the worst of four comparisons of the model with transistor reads: the
 full-scale difference at codes 0 and 63 and at the search's code and half step, and the share of

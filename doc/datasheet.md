@@ -368,12 +368,12 @@ autozero release of each port.
 
 ![Trim search](curve_trim.png)
 
-The start-up search in the whole channel at tt, from the channel bench's nominal run in the
-CI run on commit 3c9d59a, on the first release's extracted core and comparator, not on the
-strip. Port A's trial code alternates between the
-straight and the swapped register. With identical ports the match lies at about code 32, the
-drawn comparator's small offset sends the straight register to 32 and the swapped one to 31,
-and the controller loads code 32 with the half step off.
+The start-up search in the whole channel at tt, from the channel bench's nominal run in the CI
+run on commit 3c9d59a, on the first release's extracted core and comparator, not on the strip.
+Port A's trial code alternates between the straight and the swapped register. With identical
+ports the match lies at about code 32, the drawn comparator's small offset sends the straight
+register to 32 and the swapped one to 31, and the controller loads code 32 with the half step
+off.
 
 ![Ripple](curve_ripple.png)
 
